@@ -1,0 +1,1 @@
+"""Measurements and link model of the majpdac transmitter."""

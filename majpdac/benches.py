@@ -1,0 +1,174 @@
+"""Figures of the majpdac benches from the waveforms that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import demod, phase, power, settle, wake
+from .envelope import fundamental, sliding
+from .waveform import WaveformError, column, crossing, read_table
+
+SUPPLIES = ("vcc_lo", "vcc_mod", "vcc_drv", "vcc_pa", "vcc_bias", "vdig")
+BLOCK_SUPPLIES = SUPPLIES[:-1]
+
+# burst: ten symbols holding every ordered pair of the three states
+BURST_SEQUENCE = "++00--+-0+"
+BURST_FIRST_SYMBOL = 41.0e-9
+SYMBOL_PERIOD = 100e-12
+BPSK_LEAD = 25e-12
+LO_FREQUENCY = 84e9
+
+# psat: LO from 40 ns, measured once the chain has settled
+PSAT_WINDOW = (41.0e-9, 41.5e-9)
+
+# ook: on, then off from 0.4 ns
+OOK_ON_WINDOW = (0.2e-9, 0.4e-9)
+OOK_OFF_WINDOW = (0.7e-9, 0.9e-9)
+
+# bpsk: data 0, then 1 from 0.4 ns
+BPSK_PLUS_WINDOW = (0.2e-9, 0.4e-9)
+BPSK_MINUS_WINDOW = (0.6e-9, 0.8e-9)
+
+# settle: OOK edges, each with a BPSK flip leading it by the path skew
+SETTLE_EDGES = ((0.3e-9, False), (0.5e-9, True), (0.7e-9, False), (0.9e-9, True))
+SETTLE_END = 1.1e-9
+
+# wake and pdcur
+PD_RELEASE = 2.0e-9
+WAKE_FINAL = (170e-9, 200e-9)
+PDCUR_WINDOW = (30e-9, 50e-9)
+
+
+def table(folder, bench):
+    return read_table(Path(folder) / f"{bench}.txt")
+
+
+def differential(data, positive="v(out_p)", negative="v(out_n)"):
+    return column(data, positive) - column(data, negative)
+
+
+def supply_currents(data, names):
+    return {name: column(data, f"i(v{name})") for name in names}
+
+
+def burst(folder, vdd):
+    data = table(folder, "burst")
+    time = column(data, "time")
+    decided, means = demod.decide(time, differential(data), LO_FREQUENCY,
+                                  BURST_FIRST_SYMBOL, SYMBOL_PERIOD, len(BURST_SEQUENCE))
+    amplitudes = " ".join(f"{abs(value):.3f}" for value in means)
+    print(f"* expected {BURST_SEQUENCE} decided {decided} amplitudes {amplitudes}")
+    return {"symbol_errors": demod.errors(decided, BURST_SEQUENCE)}
+
+
+def psat(folder, vdd):
+    data = table(folder, "psat")
+    time = column(data, "time")
+    start, stop = PSAT_WINDOW
+    watts = power.carrier_power(time, differential(data), LO_FREQUENCY, start, stop)
+    currents = supply_currents(data, SUPPLIES)
+    volts = {name: vdd for name in BLOCK_SUPPLIES}
+    volts["vdig"] = float(os.environ.get("SIGNOFF_VDIG", "nan"))
+    if not np.isfinite(volts["vdig"]):
+        raise WaveformError("SIGNOFF_VDIG is not set")
+    pdc = sum(-power.mean_over(time, currents[name], start, stop) * volts[name]
+              for name in SUPPLIES)
+    return {"psat_dbm": power.dbm(watts), "pdc_mw": pdc * 1e3}
+
+
+def ook(folder, vdd):
+    data = table(folder, "ook")
+    time = column(data, "time")
+    frequency = float(os.environ.get("SIGNOFF_FLO", LO_FREQUENCY))
+    on = power.carrier_power(time, differential(data), frequency, *OOK_ON_WINDOW)
+    off = power.carrier_power(time, differential(data), frequency, *OOK_OFF_WINDOW)
+    return {"on_off_db": 10.0 * np.log10(on / off), "pon_dbm": power.dbm(on)}
+
+
+def bpsk(folder, vdd):
+    data = table(folder, "bpsk")
+    time = column(data, "time")
+    out = differential(data)
+    plus = fundamental(time, out, LO_FREQUENCY, *BPSK_PLUS_WINDOW)
+    minus = fundamental(time, out, LO_FREQUENCY, *BPSK_MINUS_WINDOW)
+    return {"phase_error_deg": phase.phase_error_deg(plus, minus),
+            "imbalance_db": phase.imbalance_db(plus, minus)}
+
+
+def settle_figures(folder, vdd):
+    data = table(folder, "settle")
+    time = column(data, "time")
+    ook_in = column(data, "v(ook_p)") - column(data, "v(ook_n)")
+    centre, z = sliding(time, differential(data), LO_FREQUENCY, time[0], time[-1])
+    magnitude = np.abs(z)
+    edges = []
+    for planned, rising in SETTLE_EDGES:
+        edges.append((crossing(time, ook_in, 0.0, rising, after=planned - 50e-12), rising))
+    on_levels = []
+    rises, falls = [], []
+    bounds = [edge for edge, _ in edges] + [SETTLE_END]
+    first_on = (centre > bounds[0] - 100e-12) & (centre < bounds[0])
+    on_levels.append(float(np.mean(magnitude[first_on])))
+    for index, (edge, rising) in enumerate(edges):
+        value = settle.edge_settle(centre, magnitude, edge, bounds[index + 1], rising,
+                                   on_level=max(on_levels))
+        (rises if rising else falls).append(value)
+    rise, fall = settle.worst(rises), settle.worst(falls)
+    return {"rise_ps": rise * 1e12, "fall_ps": fall * 1e12,
+            "settle_ps": max(rise, fall) * 1e12}
+
+
+def wake_figures(folder, vdd):
+    data = table(folder, "wake")
+    time = column(data, "time")
+    release = crossing(time, column(data, "v(pd)"), 0.5 * float(os.environ.get("SIGNOFF_VDIG", "1.2")),
+                       rising=False)
+    currents = {name: -value for name, value in supply_currents(data, BLOCK_SUPPLIES).items()}
+    worst, times = wake.wake_time(time, currents, release, *WAKE_FINAL)
+    figures = {"wake_ns": worst * 1e9}
+    for name, current in currents.items():
+        figures[f"{name}_ma"] = power.mean_over(time, current, *WAKE_FINAL) * 1e3
+        figures[f"{name}_settle_ns"] = times[name] * 1e9
+    return figures
+
+
+def pdcur(folder, vdd):
+    data = table(folder, "pdcur")
+    time = column(data, "time")
+    figures = {}
+    total = 0.0
+    for name, current in supply_currents(data, SUPPLIES).items():
+        value = abs(power.mean_over(time, current, *PDCUR_WINDOW)) * 1e6
+        figures[f"{name}_ua"] = value
+        total += value
+    figures["pd_current_ua"] = total
+    return figures
+
+
+POST = {"burst": burst, "psat": psat, "ook": ook, "bpsk": bpsk, "settle": settle_figures,
+        "wake": wake_figures, "pdcur": pdcur}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in POST:
+        print(f"usage: python3 -m majpdac.benches {{{','.join(POST)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = POST[arguments[0]](folder, vdd)
+    except (WaveformError, KeyError, ValueError) as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

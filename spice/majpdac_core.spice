@@ -1,0 +1,47 @@
+* majpdac_core: analog blocks, level shifters and lumped passives
+
+.include spice/passives.spice
+
+.subckt majpdac_core lo_in out_p out_n bpsk_p bpsk_n ook_p ook_n
++ en_bias en_drive en_out pd_keep
++ vcc_lo vcc_mod vcc_drv vcc_pa vcc_bias vdig vss
+
+* supply decoupling
+xdec_lo vcc_lo vss cap_cmim w=30e-6 l=30e-6 m=2
+xdec_mod vcc_mod vss cap_cmim w=30e-6 l=30e-6 m=2
+xdec_drv vcc_drv vss cap_cmim w=30e-6 l=30e-6 m=2
+xdec_pa vcc_pa vss cap_cmim w=30e-6 l=30e-6 m=4
+xdec_bias vcc_bias vss cap_cmim w=30e-6 l=30e-6 m=1
+
+* enables to vcc levels
+xls_bias en_bias en_bias_h en_bias_hb vdig vcc_bias vss level_shift
+xls_drive en_drive en_drive_h en_drive_hb vdig vcc_bias vss level_shift
+xls_out en_out en_out_h en_out_hb vdig vcc_bias vss level_shift
+xls_keep pd_keep pdk pdk_b vdig vcc_bias vss level_shift
+
+* bias and keeper
+xref en_bias_h en_bias_hb i_lo i_mod i_bufb i_bufo i_drv i_pa vcc_bias vss ptat_ref
+xkeep pdk pdk_b t_third t_half t_twothird vcc_bias vss keeper
+
+* LO amplifier and balun
+xlo lo_in lo_out i_lo en_drive_h pdk t_half vcc_lo vss lo_amp
+xbalun lo_out vcc_lo balun_ct lo_p lo_n lo_vb balun_lo
+
+* data receivers
+xbufb bpsk_p bpsk_n bpsk_int_p bpsk_int_n i_bufb en_drive_h pdk vcc_mod vss data_buf
+xbufo ook_p ook_n ook_int_p ook_int_n i_bufo en_drive_h pdk vcc_mod vss data_buf
+
+* modulator
+xmod lo_p lo_n lo_vb bpsk_int_p bpsk_int_n mod_p mod_n i_mod en_drive_h pdk vcc_mod vss bpsk_mod
+xxmod mod_p mod_n vcc_mod drv_in_p drv_in_n drv_vb xfmr_mod
+
+* driver
+xdrv drv_in_p drv_in_n drv_vb drv_p drv_n i_drv en_drive_h pdk t_half vcc_drv vss driver
+xxdrv drv_p drv_n vcc_drv pa_in_p pa_in_n pa_vb xfmr_drv
+
+* output stage
+xpa pa_in_p pa_in_n pa_vb pa_p pa_n ook_int_p ook_int_n i_pa en_out_h pdk pdk_b t_half
++ vcc_pa vss pa_core
+xxout pa_p pa_n vcc_pa out_p out_n vss xfmr_out
+
+.ends majpdac_core

@@ -1,0 +1,50 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from majpdac import benches
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def pwl(deck, source, vdd=3.0):
+    """Times and levels of one PWL source of a bench deck."""
+    text = re.sub(r"\n\+", " ", (ROOT / "benches" / deck).read_text())
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    body = line[line.index("pwl(") + 4: line.rindex(")")]
+    words = body.replace("{vdd-0.8}", str(vdd - 0.8)).replace("{vdd}", str(vdd)).split()
+    scale = {"n": 1e-9, "p": 1e-12}
+    numbers = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+               for word in words]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def level(points, time):
+    return np.interp(time, *points)
+
+
+def test_burst_deck_plays_the_sequence_with_bpsk_leading():
+    bpsk, ook = pwl("burst.sp", "vbp"), pwl("burst.sp", "vop")
+    played = ""
+    for index in range(len(benches.BURST_SEQUENCE)):
+        late = benches.BURST_FIRST_SYMBOL + (index + 0.8) * benches.SYMBOL_PERIOD
+        on = level(ook, late) > 2.6
+        minus = level(bpsk, late - benches.BPSK_LEAD) > 2.6
+        played += ("-" if minus else "+") if on else "0"
+    assert played == benches.BURST_SEQUENCE
+    for edge in bpsk[0][1::2][1:]:
+        slot = (edge + benches.BPSK_LEAD - benches.BURST_FIRST_SYMBOL) / benches.SYMBOL_PERIOD
+        assert abs(slot - round(slot)) < 1e-6
+
+
+def test_burst_holds_every_ordered_pair():
+    pairs = {benches.BURST_SEQUENCE[i:i + 2] for i in range(len(benches.BURST_SEQUENCE) - 1)}
+    assert len(pairs) == 9
+
+
+def test_settle_deck_edges_match_the_measurement():
+    times, levels = pwl("settle.sp", "vop")
+    for edge, rising in benches.SETTLE_EDGES:
+        before, after = level((times, levels), edge - 1e-12), level((times, levels), edge + 20e-12)
+        assert (after > before) == rising

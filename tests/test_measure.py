@@ -1,0 +1,231 @@
+import math
+
+import numpy as np
+import pytest
+
+from majpdac import demod, phase, power, settle, wake
+from majpdac.envelope import fundamental, sliding
+from majpdac.netlist import hbts
+from majpdac.waveform import WaveformError, crossing, read_table
+
+F = 84e9
+STEP = 0.25e-12
+
+
+def carrier(amplitude, phi, stop=200e-12):
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.cos(2 * np.pi * F * time + phi)
+
+
+def test_sliding_envelope_gives_amplitude_and_phase():
+    time, value = carrier(0.7, math.radians(40))
+    centre, z = sliding(time, value, F, 20e-12, 180e-12)
+    assert np.allclose(np.abs(z), 0.7, rtol=5e-3)
+    assert np.allclose(np.degrees(np.angle(z)), 40, atol=0.5)
+
+
+def test_fundamental_and_carrier_power():
+    time, value = carrier(1.0, 0.0)
+    assert abs(fundamental(time, value, F, 10e-12, 190e-12)) == pytest.approx(1.0, rel=5e-3)
+    watts = power.carrier_power(time, value, F, 10e-12, 190e-12)
+    assert power.dbm(watts) == pytest.approx(10.0, abs=0.05)
+
+
+def test_dbm_refuses_zero():
+    with pytest.raises(WaveformError):
+        power.dbm(0.0)
+
+
+def burst_wave(sequence, first, period, lead=0.0, off=0.02):
+    time = np.arange(0, first + (len(sequence) + 1) * period, STEP)
+    amplitude = np.full_like(time, off)
+    sign = np.ones_like(time)
+    for index, symbol in enumerate(sequence):
+        inside = (time >= first + index * period) & (time < first + (index + 1) * period)
+        amplitude[inside] = off if symbol == "0" else 1.0
+        flip = (time >= first + index * period + lead) & (time < first + (index + 1) * period + lead)
+        if symbol != "0":
+            sign[flip] = 1.0 if symbol == "+" else -1.0
+    return time, amplitude * sign * np.cos(2 * np.pi * F * time + 0.3)
+
+
+def test_demodulator_reads_every_state_with_skew():
+    sequence = "++00--+-0+"
+    time, value = burst_wave(sequence, 100e-12, 100e-12, lead=25e-12)
+    decided, _ = demod.decide(time, value, F, 100e-12, 100e-12, len(sequence))
+    assert decided == sequence
+    assert demod.errors(decided, sequence) == 0
+    assert demod.errors(decided, "++00--+-0-") == 1
+
+
+def test_demodulator_sees_an_inverted_symbol():
+    time, value = burst_wave("+-", 100e-12, 100e-12)
+    decided, _ = demod.decide(time, value, F, 100e-12, 100e-12, 2)
+    assert decided == "+-"
+    time, value = burst_wave("++", 100e-12, 100e-12)
+    assert demod.decide(time, value, F, 100e-12, 100e-12, 2)[0] == "++"
+
+
+def test_demodulator_refuses_a_dead_pilot():
+    time = np.arange(0, 400e-12, STEP)
+    with pytest.raises(WaveformError):
+        demod.decide(time, np.zeros_like(time), F, 100e-12, 100e-12, 2)
+
+
+def test_errors_refuses_mismatched_lengths():
+    with pytest.raises(WaveformError):
+        demod.errors("+0", "+0-")
+
+
+def envelope_edge(rising, tau, edge=20e-12, stop=300e-12):
+    centre = np.arange(0, stop, 0.1e-12)
+    after = np.clip(centre - edge, 0, None)
+    if rising:
+        magnitude = np.where(centre < edge, 0.0, 1.0 - np.exp(-after / tau))
+    else:
+        magnitude = np.where(centre < edge, 1.0, np.exp(-after / tau))
+    return centre, magnitude
+
+
+def test_settle_rising_edge_known_answer():
+    centre, magnitude = envelope_edge(True, 10e-12)
+    value = settle.edge_settle(centre, magnitude, 20e-12, 300e-12, True, on_level=1.0)
+    assert value == pytest.approx(10e-12 * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.02)
+
+
+def test_settle_falling_edge_known_answer():
+    centre, magnitude = envelope_edge(False, 10e-12)
+    value = settle.edge_settle(centre, magnitude, 20e-12, 300e-12, False, on_level=1.0)
+    assert value == pytest.approx(10e-12 * 29 / 20 * math.log(10), rel=0.02)
+
+
+def test_settle_edge_direction_matters():
+    centre, magnitude = envelope_edge(False, 10e-12)
+    with pytest.raises(WaveformError):
+        settle.edge_settle(centre, magnitude, 20e-12, 300e-12, True, on_level=1.0)
+
+
+def test_settle_slow_edge_reads_long():
+    centre, magnitude = envelope_edge(True, 200e-12)
+    value = settle.edge_settle(centre, magnitude, 20e-12, 300e-12, True, on_level=1.0)
+    assert value > 150e-12
+
+
+def test_settle_ringing_to_the_end_fails():
+    centre = np.arange(0, 300e-12, 0.1e-12)
+    magnitude = 1.0 + 0.5 * np.sin(2 * np.pi * centre / 10e-12)
+    with pytest.raises(WaveformError):
+        settle.edge_settle(centre, magnitude, 20e-12, 300e-12, True, on_level=1.0)
+
+
+def test_worst_in_both_orders():
+    assert settle.worst([3.0, 7.0]) == 7.0
+    assert settle.worst([7.0, 3.0]) == 7.0
+    with pytest.raises(WaveformError):
+        settle.worst([])
+
+
+def test_phase_error():
+    plus = 1.0 + 0j
+    assert phase.phase_error_deg(plus, -1.0) == pytest.approx(0.0, abs=1e-9)
+    assert phase.phase_error_deg(plus, np.exp(1j * math.radians(170))) == pytest.approx(10.0)
+    assert phase.phase_error_deg(plus, np.exp(-1j * math.radians(170))) == pytest.approx(10.0)
+    assert phase.phase_error_deg(plus, 1.0) == pytest.approx(180.0)
+    assert phase.imbalance_db(1.0, -0.5) == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(WaveformError):
+        phase.phase_error_deg(0.0, 1.0)
+
+
+def test_wake_picks_the_slowest_block_in_both_orders():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    fast = np.where(time < 10e-9, 0.0, 1e-3)
+    slow = np.where(time < 30e-9, 0.5e-3, 2e-3)
+    for currents in ({"a": fast, "b": slow}, {"b": slow, "a": fast}):
+        worst, times = wake.wake_time(time, currents, 2e-9, 170e-9, 200e-9)
+        assert worst == pytest.approx(28e-9, abs=0.2e-9)
+        assert times["a"] == pytest.approx(8e-9, abs=0.2e-9)
+
+
+def test_wake_refuses_a_dead_block():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    with pytest.raises(WaveformError):
+        wake.wake_time(time, {"a": np.zeros_like(time)}, 2e-9, 170e-9, 200e-9)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 1, 101)
+    value = np.sin(2 * np.pi * time + 0.1)
+    assert crossing(time, value, 0.0, rising=False) == pytest.approx(0.5 - 0.1 / (2 * np.pi), abs=1e-3)
+    assert crossing(time, value, 0.0, rising=True) == pytest.approx(1.0 - 0.1 / (2 * np.pi), abs=1e-3)
+    with pytest.raises(WaveformError):
+        crossing(time, value, 2.0, rising=True)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
+    assert list(read_table(good)["v(a)"]) == [1, 2, 3]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(a)\n 0 1\n 1e-12\n 2e-12 x\n")
+    with pytest.raises(WaveformError):
+        read_table(garbled)
+    with pytest.raises(WaveformError):
+        read_table(tmp_path / "missing.txt")
+
+
+NETLIST = """
+.subckt stack top bottom vss
+xq2 top b2 mid vss npn13G2 Nx=8
+xq1 mid b1 bottom vss npn13G2 Nx=10
+.ends
+.subckt pair a b vss
+xs1 a n1 vss stack
+xs2 b
++ 0 vss stack
+.ends
+xdut out1 out2 0 pair
+"""
+
+
+def test_hbts_resolve_through_the_hierarchy():
+    found = {path: (c, b, e) for path, c, b, e in hbts([NETLIST])}
+    assert found["xdut.xs1.xq2"] == ("out1", "xdut.xs1.b2", "xdut.xs1.mid")
+    assert found["xdut.xs1.xq1"] == ("xdut.xs1.mid", "xdut.xs1.b1", "xdut.n1")
+    assert found["xdut.xs2.xq1"] == ("xdut.xs2.mid", "xdut.xs2.b1", "0")
+    assert len(found) == 4
+
+
+def test_hbts_refuse_a_port_count_mismatch():
+    with pytest.raises(WaveformError):
+        hbts([".subckt s a b\nxq a b a npn13g2\n.ends\nx1 n1 s\n"])
+    with pytest.raises(WaveformError):
+        hbts(["x1 a b c res\n"])
+
+
+def test_mu_factor_known_answers():
+    from majpdac.stability import mu_factor
+    # matched attenuator of 6 dB: mu = 1 / |S12 S21| = 4
+    assert mu_factor([0], [0.5], [0.5], [0])[0] == pytest.approx(4.0)
+    # unilateral amplifier with a reflective output: mu = 1 / |S22|
+    assert mu_factor([0.2], [0], [3.0], [0.5])[0] == pytest.approx(1 / 0.5)
+    # input reflection above one is unstable
+    assert mu_factor([1.2], [0], [3.0], [0.1])[0] < 1
+    with pytest.raises(WaveformError):
+        mu_factor([0.1, 0.2], [0], [0], [0])
+
+
+def test_stress_figures_pick_the_worst_device_and_state():
+    from majpdac.stress import figures
+    time = np.linspace(0, 0.5e-9, 501)
+    ripple = 0.5 * np.sin(2 * np.pi * 84e9 * time)
+    devices = [("xa", "c1", "b1", "e1"), ("xb", "c2", "b2", "0")]
+    quiet = {"time": time, "v(c1)": np.full_like(time, 2.0), "v(e1)": np.full_like(time, 0.5),
+             "v(c2)": 1.2 + ripple}
+    loud = {"time": time, "v(c1)": np.full_like(time, 1.0), "v(e1)": np.full_like(time, 0.2),
+            "v(c2)": 1.7 + 2 * ripple}
+    for tables in ({"quiet": quiet, "loud": loud}, {"loud": loud, "quiet": quiet}):
+        (dc, dc_where), (peak, peak_where) = figures(devices, tables)
+        assert dc == pytest.approx(1.7, abs=0.02) and dc_where == "xb loud"
+        assert peak == pytest.approx(2.7, abs=0.01) and peak_where == "xb loud"
+    with pytest.raises(KeyError):
+        figures([("xc", "c9", "b9", "e9")], {"quiet": quiet})
