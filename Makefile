@@ -9,11 +9,32 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist seq burst check test clean
+.PHONY: all netlist seq seq-bench flow burst check test clean
 
 all: netlist seq
 
 netlist: $(NETLISTS)
+
+# sequencer: Yosys to the kit's cells, then a transistor netlist of those cells
+seq: build/netlist/majpdac_seq.spice
+
+build/synth/majpdac_seq.json: rtl/majpdac_seq.sv flow/majpdac_seq_synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/majpdac_seq.log -c flow/majpdac_seq_synth.tcl
+
+build/netlist/majpdac_seq.spice: build/synth/majpdac_seq.json flow/seq_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) flow/seq_spice.py
+
+# self-checking sequencer testbench in Icarus
+seq-bench:
+	@mkdir -p build/sim
+	iverilog -g2012 -o build/sim/majpdac_seq_tb.vvp rtl/majpdac_seq.sv rtl/majpdac_seq_tb.sv
+	vvp -n build/sim/majpdac_seq_tb.vvp
+
+# routed sequencer, slack at slow and fast, routing violations
+flow:
+	flow/seq_flow.sh
 
 # Netlist from inside xschem/ so that the project's own symbols are found.
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
@@ -22,6 +43,18 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o ../build/netlist \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $(notdir $<)
 	@test -s $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the ten-symbol burst at the typical corner
+burst: all
+	signoff sim signoff/majpdac.toml burst --corner tt
+	$(PYTHON) -m majpdac.plot build/signoff/majpdac.sim.burst/spec/burst/tt doc/burst_tt.png
+
+check: all test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

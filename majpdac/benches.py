@@ -41,8 +41,8 @@ WAKE_FINAL = (170e-9, 200e-9)
 PDCUR_WINDOW = (30e-9, 50e-9)
 
 
-def table(folder, bench):
-    return read_table(Path(folder) / f"{bench}.txt")
+def table(folder, bench, scale="time"):
+    return read_table(Path(folder) / f"{bench}.txt", scale)
 
 
 def differential(data, positive="v(out_p)", negative="v(out_n)"):
@@ -147,8 +147,18 @@ def pdcur(folder, vdd):
     return figures
 
 
+def stab(folder, vdd):
+    from .stability import mu_factor
+    data = table(folder, "stab", scale="frequency")
+    parts = {name: column(data, name + "r") + 1j * column(data, name + "i")
+             for name in ("s11", "s12", "s21", "s22")}
+    mu = mu_factor(parts["s11"], parts["s12"], parts["s21"], parts["s22"])
+    worst = int(np.argmin(mu))
+    return {"mu_min": float(mu[worst]), "mu_min_ghz": float(column(data, "frequency")[worst]) / 1e9}
+
+
 POST = {"burst": burst, "psat": psat, "ook": ook, "bpsk": bpsk, "settle": settle_figures,
-        "wake": wake_figures, "pdcur": pdcur}
+        "wake": wake_figures, "pdcur": pdcur, "stab": stab}
 
 
 def main(arguments):

@@ -10,7 +10,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = Path(path)
     if not path.is_file():
@@ -19,8 +19,8 @@ def read_table(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two samples")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: first column is not time")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: first column is not {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -34,7 +34,7 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the requirements. Each fault below was shown with a worked
+case, and the plan was changed before design work began. A second reading of
+the plan added the cases R2-1 to R2-6. The last column names the bench or test
+that now covers each case, and the row of the configuration that judges it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - An npn follower on the upper stack base (and on the cascode bases)
+       puts two VBE across the top device, 1.71 V at 3.15 V, and cannot reach
+       the base voltage the stack needs at 2.85 V and -40 C.
+     - Stiff rppd divider on the block's own supply with a replica VBE inside
+       it, decoupled by cap_cmim. Emitter ballast and the primary's DC drop
+       widen the middle-node window.
+     - stress bench, rows vce_dc and vce_peak at 3.15 V at every corner
+   * - DR-2
+     - serious
+     - Followers in data_buf drive the quad, so the quad sees two VBE and the
+       LO pair saturates on each LO crest at 2.85 V and -40 C.
+     - Quad bases driven straight from the receiver's resistor loads. Tail of
+       at least 0.5 V.
+     - stress bench; bpsk bench at slow_cold (row bpsk_phase_error)
+   * - DR-3
+     - serious
+     - OOK cuts only the lower base, and the upper device then pulls the
+       middle node up to 1.7 to 1.9 V, so the lower device breaks 1.6 V in
+       every off symbol.
+     - The OOK switch also steps the upper base down, and a divider holds the
+       middle node in OOK-off.
+     - stress bench, state ook_off taken from its settled operating point
+   * - DR-4
+     - serious
+     - In power-down the upper base cap and the cascode middle nodes float,
+       leaving 1.8 to 3.1 V on one device, and a data_buf tail sees 2.6 V.
+     - Keeper divider taps switched onto every middle node in power-down, and
+       an HV NMOS as the bottom element of every tail that is off.
+     - stress bench, state power_down taken from its settled operating point;
+       pdcur bench counts the keeper
+   * - DR-5
+     - serious
+     - Data sources holding a symbol drive 16 mA through the 50 ohm
+       terminations in power-down.
+     - Terminations opened by HV MOS switches in power-down.
+     - pdcur bench with both data pairs attached at valid CML levels (row
+       pd_current)
+   * - DR-6
+     - serious
+     - A PTAT current into an rppd divider gives a base voltage with the
+       wrong temperature slope, so current-biased stages are nearly off at
+       -40 C and far too hot at 85 C.
+     - Every PTAT current flows into a diode-connected replica ratioed to the
+       RF device, and rppd only feeds the base.
+     - wake bench prints each block's supply current at every corner; psat
+       at slow_cold and slow_hot
+   * - DR-7
+     - serious
+     - The OOK budget left out the alignment delay and the falling edge,
+       whose ring-down needs five to six output time constants.
+     - No alignment delay in the OOK path, both edges budgeted, a sliding
+       one-cycle envelope, and late decisions in the burst demodulator.
+     - settle bench (rise_ps, fall_ps, settle_ps; row ook_settle); burst
+       bench at every corner; tests/test_measure.py for the envelope and the
+       settle time
+   * - DR-8
+     - serious
+     - Self-heating makes the stack current creep for about 14 ns after
+       en_out, and ready rose before every current had settled.
+     - Enables at 6, 10 and 14 ns, ready after the settle count, emitter
+       ballast, and no LO in the wake bench.
+     - wake bench at every corner (row wake); startup bench at slow_cold
+       (row startup); sequencer bench checks the order and ready
+   * - DR-9
+     - moderate
+     - The CPU budget missed the ook frequencies, the model's own transistor
+       run, the planted faults and the layout configuration.
+     - ook at three frequencies, core benches start from an awake operating
+       point, faults aimed at short benches.
+     - run time of each bench kept in doc/verification.rst
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - serious
+     - An OOK edge with a BPSK flip at the same instant at the pins settles
+       about 25 ps late, because the flip reaches the output later than the
+       OOK step.
+     - BPSK leads OOK by the path skew (25 ps) at the ports. The settle bench
+       flips BPSK at OOK edges of both directions, and the burst bench
+       launches its data the same way.
+     - settle bench (row ook_settle); tests/test_benches.py checks that both
+       decks launch BPSK ahead of OOK
+   * - R2-2
+     - serious
+     - In OOK-off the stack's middle node floats on the upper emitter and
+       creeps up by VT ln(t2/t1), about 0.14 V between 5 ns and 1 us, so a
+       5 ns hold hides the overstress of the lower device.
+     - A divider in pa_core holds the middle node at about vcc/2 in OOK-off
+       and the upper base is lowered to cut that device off.
+     - stress bench, which takes state ook_off from its operating point, the
+       limit of an unbounded hold
+   * - R2-3
+     - serious
+     - A 20 uA replica cannot move the lower stack bases within an OOK edge
+       (22 fC in 15 ps needs 1.5 mA), and a reservoir sags over a burst.
+     - pa_core drives its lower-base bias from a low-impedance buffer with
+       milliamps of drive, counted in the DC power.
+     - settle and burst benches; psat bench counts its current in pdc_mw
+   * - R2-4
+     - serious
+     - The psat row would be met on the schematic output stage although the
+       specification binds it with the output stage extracted.
+     - The psat bench runs with the extracted pa_core once it is drawn.
+     - not built yet; listed in signoff/pending
+   * - R2-5
+     - serious
+     - In power-down the modulator quad pulls up a shared keeper string and
+       lifts the vcc/2 tap of every two-high stack to about 1.9 V.
+     - bpsk_mod has its own keeper string, so the shared taps are undisturbed.
+     - stress bench, state power_down
+   * - R2-6
+     - serious
+     - A model whose Psat is taken from the same core run that it is
+       compared with cannot fail its agreement row.
+     - The model computes Psat from separate block runs (driver output
+       power, pa_core compression and transformer losses) and never from a
+       core run.
+     - not built yet; listed in signoff/pending
