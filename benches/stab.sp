@@ -1,6 +1,5 @@
 majpdac LO amplifier stability, 1 to 300 GHz
 
-.include spice/passives.spice
 .include benches/supplies.spice
 
 * bias from the reference, enabled through 50 ohm at vcc levels
@@ -20,7 +19,8 @@ xd_bufo i_bufo i_bufo 0 0 npn13G2 Nx=1
 xd_drv i_drv i_drv 0 0 npn13G2 Nx=1
 xd_pa i_pa i_pa 0 0 npn13G2 Nx=1
 
-xlo lo_in lo_out i_lo en pdk t_half vcc_lo 0 lo_amp
+xlo lo_in lo_out lo_emit i_lo en pdk t_half vcc_lo 0 lo_amp
+xlofb lo_out vcc_lo lofb_ct lo_emit 0 lofb_sct xfmr_lofb
 
 * ports: the 50 ohm LO source and a bias tee at the output
 v1 lo_in 0 dc 0 ac 1 portnum 1 z0 50

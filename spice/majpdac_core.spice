@@ -1,7 +1,5 @@
 * majpdac_core: analog blocks, level shifters and lumped passives
 
-.include spice/passives.spice
-
 .subckt majpdac_core lo_in out_p out_n bpsk_p bpsk_n ook_p ook_n
 + en_bias en_drive en_out pd_keep
 + vcc_lo vcc_mod vcc_drv vcc_pa vcc_bias vdig vss
@@ -24,7 +22,8 @@ xref en_bias_h en_bias_hb i_lo i_mod i_bufb i_bufo i_drv i_pa vcc_bias vss ptat_
 xkeep pdk pdk_b t_third t_half t_twothird vcc_bias vss keeper
 
 * LO amplifier and balun
-xlo lo_in lo_out i_lo en_drive_h pdk t_half vcc_lo vss lo_amp
+xlo lo_in lo_out lo_emit i_lo en_drive_h pdk t_half vcc_lo vss lo_amp
+xlofb lo_out vcc_lo lofb_ct lo_emit vss lofb_sct xfmr_lofb
 xbalun lo_out vcc_lo balun_ct lo_p lo_n lo_vb balun_lo
 
 * data receivers

@@ -21,11 +21,24 @@ kb lpb lsb {k}
 * --- LO path: balun, LO amplifier feedback, modulator to driver ---
 
 * lo_amp output to the modulator LO pair, pct unused
+* lp resonates the lo_amp collector and its feedback winding near 84 GHz
+* ls steps the 60 ohm LO pair load up about four times at the collector, which keeps the compressed swing under the 3.2 V peak limit
+* k = 0.7 is what stacked windings of this size reach
 .subckt balun_lo p1 p2 pct s1 s2 sct
-x1 p1 p2 pct s1 s2 sct xfmr_ct lp=200p ls=150p k=0.7 q=12 f0=84e9
+x1 p1 p2 pct s1 s2 sct xfmr_ct lp=250p ls=60p k=0.7 q=12 f0=84e9
 .ends balun_lo
 
+* lo_amp shunt-series feedback: p1 at the collector, p2 at vcc_lo, s1 at the emitter, s2 at vss
+* the emitter winding sets the 50 ohm real part of the input, and the collector
+* winding feeds the output voltage back into it; k = 0.4 keeps mu above 1
+.subckt xfmr_lofb p1 p2 pct s1 s2 sct
+x1 p1 p2 pct s1 s2 sct xfmr_ct lp=600p ls=30p k=0.4 q=12 f0=84e9
+.ends xfmr_lofb
+
 * modulator collectors to the driver input bases, pct at vcc_mod
+* lp tunes out the quad collector capacitance and keeps the collector swing near 0.3 V
+* ls tunes the driver input bases, whose real part is low
+* k = 0.7 as for balun_lo, stacked windings
 .subckt xfmr_mod p1 p2 pct s1 s2 sct
 x1 p1 p2 pct s1 s2 sct xfmr_ct lp=100p ls=100p k=0.7 q=12 f0=84e9
 .ends xfmr_mod
@@ -33,16 +46,18 @@ x1 p1 p2 pct s1 s2 sct xfmr_ct lp=100p ls=100p k=0.7 q=12 f0=84e9
 * --- output path: driver to pa_core, pa_core to the 50 ohm load ---
 
 * driver to pa_core
-* lp resonates the driver collectors near 84 GHz, ls with the pa_core input bases
-* k = 0.75 is what stacked windings of this size reach
+* A small lp shunts the tail-limited driver current when pa_core is off,
+* so the OOK-off base swing stays near 0.25 V per side. ls twice lp lifts
+* the on-state swing to about 0.37 V per side, and k = 0.75 is what stacked
+* windings of this size reach.
 .subckt xfmr_drv p1 p2 pct s1 s2 sct
-x1 p1 p2 pct s1 s2 sct xfmr_ct lp=200p ls=100p k=0.75 q=12 f0=84e9
+x1 p1 p2 pct s1 s2 sct xfmr_ct lp=50p ls=100p k=0.75 q=12 f0=84e9
 .ends xfmr_drv
 
 * pa_core to the 50 ohm differential load
-* lp and ls present about 230 ohm differential to the stack with a loaded Q near 1.1
+* lp and ls present about 130 ohm differential to the stack, tuned by its 45 fF per side, loaded Q near 1.1
 * k = 0.8 is the tightest coupling assumed for the output balun
 .subckt xfmr_out p1 p2 pct s1 s2 sct
-x1 p1 p2 pct s1 s2 sct xfmr_ct lp=340p ls=140p k=0.8 q=12 f0=84e9
+x1 p1 p2 pct s1 s2 sct xfmr_ct lp=200p ls=160p k=0.8 q=12 f0=84e9
 .ends xfmr_out
 
