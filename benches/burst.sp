@@ -37,7 +37,7 @@ rload out_p out_n 50
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(ready)
-tran 2p 42.05n 40.8n
+tran 20p 42.05n 40.8n
 wrdata burst.txt v(out_p) v(out_n)
 .endc
 .end

@@ -32,7 +32,7 @@ rload out_p out_n 50
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias) i(vvdig)
-tran 2p 41.5n 40.9n
+tran 20p 41.5n 40.9n
 wrdata psat.txt v(out_p) v(out_n) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias) i(vvdig)
 .endc
 .end

@@ -81,7 +81,7 @@ def psat(folder, vdd):
 def ook(folder, vdd):
     data = table(folder, "ook")
     time = column(data, "time")
-    frequency = float(os.environ.get("SIGNOFF_FLO", LO_FREQUENCY))
+    frequency = float(os.environ["SIGNOFF_FLO"])
     on = power.carrier_power(time, differential(data), frequency, *OOK_ON_WINDOW)
     off = power.carrier_power(time, differential(data), frequency, *OOK_OFF_WINDOW)
     return {"on_off_db": 10.0 * np.log10(on / off), "pon_dbm": power.dbm(on)}
@@ -157,8 +157,33 @@ def stab(folder, vdd):
     return {"mu_min": float(mu[worst]), "mu_min_ghz": float(column(data, "frequency")[worst]) / 1e9}
 
 
+PAE_WINDOW = (0.2e-9, 0.4e-9)
+
+
+def pae(folder, vdd):
+    files = sorted(Path(folder).glob("pae_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if not files:
+        raise WaveformError("no pae_N.txt files")
+    best = None
+    for path in files:
+        data = read_table(path)
+        time = column(data, "time")
+        start, stop = PAE_WINDOW
+        output = power.carrier_power(time, differential(data), LO_FREQUENCY, start, stop)
+        drive = sum(power.mean_over(time, (column(data, f"v(drv_{side})") - vdd)
+                                    * -column(data, f"i(vin_{side})"), start, stop)
+                    for side in ("p", "n"))
+        supply = -power.mean_over(time, column(data, "i(vvcc_pa)"), start, stop) * vdd
+        efficiency = (output - drive) / supply
+        if best is None or efficiency > best[0]:
+            best = (efficiency, output, drive)
+    return {"pae_peak_pct": best[0] * 100, "pout_at_peak_dbm": power.dbm(best[1]),
+            "pin_at_peak_dbm": power.dbm(best[2])}
+
+
 POST = {"burst": burst, "psat": psat, "ook": ook, "bpsk": bpsk, "settle": settle_figures,
-        "wake": wake_figures, "pdcur": pdcur, "stab": stab}
+        "wake": wake_figures, "pdcur": pdcur, "stab": stab,
+        "pae": pae}
 
 
 def main(arguments):

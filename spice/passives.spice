@@ -46,16 +46,14 @@ x1 p1 p2 pct s1 s2 sct xfmr_ct lp=100p ls=100p k=0.7 q=12 f0=84e9
 * --- output path: driver to pa_core, pa_core to the 50 ohm load ---
 
 * driver to pa_core
-* A small lp shunts the tail-limited driver current when pa_core is off,
-* so the OOK-off base swing stays near 0.25 V per side. ls twice lp lifts
-* the on-state swing to about 0.37 V per side, and k = 0.75 is what stacked
-* windings of this size reach.
+* lp small, so it carries the limited driver current when pa_core is off (0.25 V per side), and ls = 2 lp gives 0.37 V per side when on
+* k = 0.75 is what stacked windings of this size reach
 .subckt xfmr_drv p1 p2 pct s1 s2 sct
 x1 p1 p2 pct s1 s2 sct xfmr_ct lp=50p ls=100p k=0.75 q=12 f0=84e9
 .ends xfmr_drv
 
 * pa_core to the 50 ohm differential load
-* lp and ls present about 130 ohm differential to the stack, tuned by its 45 fF per side, loaded Q near 1.1
+* lp and ls present about 130 ohm differential with about 45 fF per collector, loaded Q near 1.1
 * k = 0.8 is the tightest coupling assumed for the output balun
 .subckt xfmr_out p1 p2 pct s1 s2 sct
 x1 p1 p2 pct s1 s2 sct xfmr_ct lp=200p ls=160p k=0.8 q=12 f0=84e9
