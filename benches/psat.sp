@@ -1,12 +1,12 @@
 majpdac saturated output power at 84 GHz
 
 .include spice/majpdac.spice
-.include benches/supplies.spice
+.include benches/supplies_ramp.spice
 
 * clock and power-down through 50 ohm, 8 ps edges
 vclk clk_s 0 pulse(0 {vdig} 0 8p 8p 992p 2n)
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 {vdig} 2n {vdig} 2.008n 0)
+vpd pd_s 0 pwl(0 0 1n {vdig} 2n {vdig} 2.008n 0)
 rpd pd_s pd 50
 
 * LO from 40 ns through 50 ohm, 0 dBm available
@@ -32,7 +32,7 @@ rload out_p out_n 50
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias) i(vvdig)
-tran 20p 41.5n 40.9n
+tran 20p 41.5n 40.9n uic
 wrdata psat.txt v(out_p) v(out_n) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias) i(vvdig)
 .endc
 .end

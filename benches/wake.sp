@@ -1,12 +1,12 @@
 majpdac wake-up from power-down with the LO off
 
 .include spice/majpdac.spice
-.include benches/supplies.spice
+.include benches/supplies_ramp.spice
 
 * clock and power-down through 50 ohm, 8 ps edges
 vclk clk_s 0 pulse(0 {vdig} 0 8p 8p 992p 2n)
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 {vdig} 2n {vdig} 2.008n 0)
+vpd pd_s 0 pwl(0 0 1n {vdig} 2n {vdig} 2.008n 0)
 rpd pd_s pd 50
 
 * LO source attached and silent
@@ -31,7 +31,7 @@ rload out_p out_n 50
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias)
-tran 20p 200n
+tran 20p 200n uic
 wrdata wake.txt v(pd) v(ready) i(vvcc_lo) i(vvcc_mod) i(vvcc_drv) i(vvcc_pa) i(vvcc_bias)
 .endc
 .end

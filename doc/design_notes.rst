@@ -57,3 +57,123 @@ Sequencer flow floorplan
 The stock power grid's TopMetal2 straps need about 100 um of core, so the
 utilisation-driven floorplan failed with PDN-0185. The floorplan is now fixed at
 160 um by 160 um.
+
+lo_amp cascode above 1.6 V and its middle node drifting
+-------------------------------------------------------
+
+The PMOS that opens the cascode divider in power-down dropped 0.26 V, so the
+middle node sat at 1.34 V, and two replica diodes in the divider made it drift
+87 mV over the corners. The cascode device reached 1.617 V at slow_hot. One
+replica diode, a 48 um PMOS and a retuned ratio cut the drift to 45 mV.
+
+lo_amp gain traded for peak voltage
+-----------------------------------
+
+Tuned for 10 dB, lo_amp drove its cascode device to 3.30 to 3.38 V peak at
+3.15 V with 0 dBm in. A 180 ohm rppd shunt on the collector, the balun ratio
+and a 60 ohm rppd across the LO pair bases bring the peak to 2.87 V at 5.7 dB
+of gain. The LO pair still switches fully.
+
+lo_amp mu-factor below 1
+------------------------
+
+At the high-gain tuning mu fell below 1 between 30 and 80 GHz, and with the
+collector shunt in place it was 0.964 at 22 GHz. Lowering the feedback
+coupling from 0.5 to 0.4 gives 1.16 (stab, tt, schematic).
+
+bpsk_mod LO pair and quad saturating
+------------------------------------
+
+The LO pair saw 0.7 V per side and saturated, and the data nodes rippled
+0.12 V at the LO and 0.21 V at twice the LO. The 60 ohm across the LO bases and
+63 fF cap_cmim on each data node fixed both. The quad collectors carried
+0.55 V of second harmonic in common mode, forward-biasing the quad's
+base-collector junctions by 0.77 V, and 60 fF cap_cmim on each collector cut
+that to 0.36 V.
+
+bpsk_mod LO pair near 1.6 V
+---------------------------
+
+The LO pair reached 1.599 V at slow_hot and 1.586 V in power-down. The vb
+divider ratio was raised to 0.36 and the modulator's own keeper tap moved from
+1.26 V to 1.45 V.
+
+data_buf termination switch too weak
+------------------------------------
+
+A 60 um HV PMOS in series with each 50 ohm half added 96 ohm. It is now 300 um,
+placed on the centre side of a 31 ohm rppd. The tail reached only 1.35 mA of
+its 2 mA, from narrow-width loss and the switch drop, which a dummy switch in
+the diode leg and a wider mirror fixed.
+
+pa_core headers and OOK pair
+----------------------------
+
+The HV PMOS headers dropped 0.2 to 0.5 V and were widened. An HV NMOS OOK pair
+could not steer fully with 0.3 V of drive, so about 16% leaked in the on state.
+It was replaced by npn pairs driven from divided inputs. Their bases then
+forward-biased base-collector junctions in power-down and drew 0.3 to 0.5 mA
+from the data pins, so a PMOS at the top of each OOK divider now opens in
+power-down.
+
+pa_core followers and idle pair halves above 1.6 V
+--------------------------------------------------
+
+With their collectors on vcc these devices sat at 1.7 to 2.2 V. A clamp rail
+of about 1.6 VBE now feeds the vb follower's collector, and NMOS cascodes
+protect the idle halves of the OOK pairs.
+
+pa_core second harmonic
+-----------------------
+
+About 0.45 V of common-mode second harmonic on the collectors pushed the peak
+collector-emitter voltage to 3.4 to 3.6 V. Small cap_cmim from each collector
+to ground and a lower-impedance xfmr_out bring it to 2.97 V (stress, tt,
+3.15 V, schematic).
+
+OOK on/off ratio at strong drive
+--------------------------------
+
+With a stiff drive the off-state base swing doubled once pa_core stopped
+loading the interstage, and the on/off ratio fell to 18 to 25 dB. The driver's
+output current is now limited by its tail, xfmr_drv has a small primary that
+shunts that current when pa_core is off, and the vb step is deeper. The ratio
+is now 57 dB at 84 GHz (ook, tt, schematic).
+
+pa_core bias loop disturbed by OOK
+----------------------------------
+
+The replica shared the switching clamp and its rail, so the loop drifted 60 mV
+per off symbol and took nanoseconds to recover. The cascode bases got their own
+reference, the replica collector its own resistor, and a dummy load keeps the
+rail current equal in both OOK states.
+
+Keeper tap pulled to ground in power-down
+-----------------------------------------
+
+The pa_core cascode-reference divider and a vb pull-down in the driver pulled
+the keeper tap toward 0 V, which would have left 3.15 V across the upper
+devices. The divider was moved to another supply and the pull-down removed.
+
+driver wake-up of 50 ns
+-----------------------
+
+20 uA could not charge the 1 pF tail gate fast enough. An NMOS follower now
+drives it.
+
+lo_amp feedback transformer inside the schematic
+------------------------------------------------
+
+The first lo_amp placed xfmr_ct inside its schematic, which signoff refused
+because a block's netlist must define every subcircuit that it uses. The
+feedback transformer is now xfmr_lofb in spice/passives.spice, connected in
+the assembly through the new lo_amp port emit.
+
+Operating point at -40 C
+------------------------
+
+At slow_cold and fast_cold every core bench failed its operating point with a
+singular matrix at an internal node of the keeper string, which is switched
+off while awake and has no DC path then. The simulations now add a 1 Tohm
+shunt from every node to ground (ngspice option rshunt), which stands for the
+leakage that holds such nodes in silicon. Its current is a few picoamps a node.

@@ -1,0 +1,103 @@
+Verification
+============
+
+Every row of the specification is judged by `signoff run` on
+signoff/majpdac.toml, at the four locked corners (tt; slow_cold: ss, 2.85 V,
+-40 C; slow_hot: ss, 2.85 V, 85 C; fast_cold: ff, 3.15 V, -40 C). The benches
+are plain ngspice decks in benches/, or Python commands where one run needs
+several simulations, and their figures come from the measurements in
+majpdac/. Every block runs as transistors from its xschem schematic. No block
+is drawn yet, so every figure below is from the schematic netlists.
+
+Benches
+-------
+
+The macro benches (burst, psat, wake, pdcur) simulate majpdac with the
+sequencer as kit transistor cells. They start in power-down and release pd at
+2 ns, with the clock at 500 MHz. burst and psat start the LO at 40 ns, while
+wake and pdcur never apply it. The core benches (ook, bpsk, settle, stress)
+run majpdac_core with its enables driven through 50 ohm at vdig levels, and
+start from the awake operating point. Every data, clock and LO source feeds its
+pin through 50 ohm with 8 ps edges. The LO is 0 dBm available (0.632 V EMF) and
+the output is loaded with 50 ohm differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+   * - burst
+     - Ten symbols (++00--+-0+) at 10 Gbaud from 41 ns, every ordered pair of
+       the three states, BPSK leading OOK by 25 ps. majpdac/demod.py decides
+       each symbol from the mean one-cycle envelope over 50% to 95% of the
+       symbol, against the first symbol as the pilot.
+     - symbol_errors
+   * - psat
+     - +Psat held, carrier power of the fundamental in the 50 ohm load over
+       41.0 to 41.5 ns, DC power of all six supplies over the same window.
+     - psat_dbm, pdc_mw
+   * - ook
+     - OOK on, then off from 0.4 ns, at 81, 84 and 86 GHz. Ratio of the
+       carrier powers over 0.2 to 0.4 ns and 0.7 to 0.9 ns.
+     - on_off_db
+   * - bpsk
+     - BPSK 0, then 1 from 0.4 ns, OOK on, six fixed-seed mismatch samples a
+       corner. Departure from 180 degrees between the two carrier phasors.
+     - phase_error_deg, imbalance_db
+   * - settle
+     - OOK edges at 0.3, 0.5, 0.7 and 0.9 ns, each with a BPSK flip 25 ps
+       ahead. Time from the 50% point of each OOK edge at the pins until the
+       one-cycle envelope stays within 1 dB of its final value (rising), or
+       within 1 dB above the higher of the off level and a floor 30 dB below
+       the on level (falling).
+     - rise_ps, fall_ps, settle_ps
+   * - stress
+     - At 3.15 V, four states (both BPSK states, OOK off, power-down), each
+       0.5 ns from its own operating point, so OOK off and power-down are
+       taken as if held for ever. Every HBT found in the netlist, DC as the
+       mean over the last 0.2 ns, peak over the whole run.
+     - vce_dc_v, vce_peak_v
+   * - wake
+     - pd released at 2 ns, no LO, 200 ns. Each block's supply current is
+       compared with its mean over 170 to 200 ns. The wake time is the last
+       time any of them lies more than 2% off, from the 50% point of pd.
+     - wake_ns, each supply's current and settling time
+   * - pdcur
+     - pd held, clock stopped, both data pairs holding a symbol at valid CML
+       levels, at 85 C. Sum of every supply's mean current over 30 to 50 ns.
+     - pd_current_ua
+   * - stab
+     - lo_amp biased by ptat_ref, two-port S-parameters from 1 to 300 GHz,
+       Edwards-Sinsky mu-factor. mu above 1 is stable for every passive
+       source and load, so it covers the real LO source and the balun load.
+     - mu_min
+   * - startup
+     - Every supply ramped over 10 us with power-down released and no clock.
+       Current of one ptat_ref output into its replica diode at 11 to 12 us.
+     - iref_ua
+   * - pae
+     - pa_core alone, driven through xfmr_drv at seven levels, PAE from the
+       output carrier power, the delivered input power and the vcc_pa power.
+     - pae_peak_pct
+   * - seq
+     - Self-checking Icarus testbench of the sequencer, with a reset test.
+     - check_failures, reset_unknowns
+   * - flow
+     - The sequencer through the PDK's OpenROAD flow, timed at its slow and
+       fast corners with a 5% derate.
+     - setup_slack_ns, hold_slack_ns, route_violations
+
+The measurements have their own tests in tests/test_measure.py, each with a
+signal of known answer, worst-case picks in both orders and a garbled or
+missing input that must fail. tests/test_benches.py checks that the burst and
+settle decks play the sequences that the measurements expect.
+
+Simulator settings
+------------------
+
+The decks run with gear integration, reltol of 1e-4 and a 1 Tohm shunt from
+every node to ground (rshunt). Without the shunt the operating point fails at
+-40 C on nodes that have no DC path while awake, such as the keeper string.
+
+RESULTS_AND_TIMES
