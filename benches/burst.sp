@@ -15,16 +15,16 @@ rlo lo_s lo_in 50
 
 * symbols ++00--+-0+ from 41 ns, 100 ps each
 * BPSK 1 selects -Psat and leads OOK by 25 ps, the path skew
-vbp bpsk_ps 0 pwl(0 {vdd-0.8} 41.375n {vdd-0.8} 41.383n {vdd} 41.575n {vdd} 41.583n {vdd-0.8}
+vbp bpsk_ps 0 pwl(0 0 1n {vdd-0.8} 41.375n {vdd-0.8} 41.383n {vdd} 41.575n {vdd} 41.583n {vdd-0.8}
 + 41.675n {vdd-0.8} 41.683n {vdd} 41.875n {vdd} 41.883n {vdd-0.8})
 rbp bpsk_ps bpsk_p 50
-vbn bpsk_ns 0 pwl(0 {vdd} 41.375n {vdd} 41.383n {vdd-0.8} 41.575n {vdd-0.8} 41.583n {vdd}
+vbn bpsk_ns 0 pwl(0 0 1n {vdd} 41.375n {vdd} 41.383n {vdd-0.8} 41.575n {vdd-0.8} 41.583n {vdd}
 + 41.675n {vdd} 41.683n {vdd-0.8} 41.875n {vdd-0.8} 41.883n {vdd})
 rbn bpsk_ns bpsk_n 50
-vop ook_ps 0 pwl(0 {vdd-0.8} 41n {vdd-0.8} 41.008n {vdd} 41.2n {vdd} 41.208n {vdd-0.8}
+vop ook_ps 0 pwl(0 0 1n {vdd-0.8} 41n {vdd-0.8} 41.008n {vdd} 41.2n {vdd} 41.208n {vdd-0.8}
 + 41.4n {vdd-0.8} 41.408n {vdd} 41.8n {vdd} 41.808n {vdd-0.8} 41.9n {vdd-0.8} 41.908n {vdd})
 rop ook_ps ook_p 50
-von ook_ns 0 pwl(0 {vdd} 41n {vdd} 41.008n {vdd-0.8} 41.2n {vdd-0.8} 41.208n {vdd}
+von ook_ns 0 pwl(0 0 1n {vdd} 41n {vdd} 41.008n {vdd-0.8} 41.2n {vdd-0.8} 41.208n {vdd}
 + 41.4n {vdd} 41.408n {vdd-0.8} 41.8n {vdd-0.8} 41.808n {vdd} 41.9n {vdd} 41.908n {vdd-0.8})
 ron ook_ns ook_n 50
 

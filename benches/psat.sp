@@ -13,14 +13,14 @@ rpd pd_s pd 50
 vlo lo_s 0 dc 0 sin(0 0.6325 84g 40n)
 rlo lo_s lo_in 50
 
-* data held at +Psat
-vbp bpsk_ps 0 {vdd-0.8}
+* data held at +Psat, ramped up with the supplies
+vbp bpsk_ps 0 pwl(0 0 1n {vdd-0.8})
 rbp bpsk_ps bpsk_p 50
-vbn bpsk_ns 0 {vdd}
+vbn bpsk_ns 0 pwl(0 0 1n {vdd})
 rbn bpsk_ns bpsk_n 50
-vop ook_ps 0 {vdd}
+vop ook_ps 0 pwl(0 0 1n {vdd})
 rop ook_ps ook_p 50
-von ook_ns 0 {vdd-0.8}
+von ook_ns 0 pwl(0 0 1n {vdd-0.8})
 ron ook_ns ook_n 50
 
 * macro into a 50 ohm differential load

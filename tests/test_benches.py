@@ -33,7 +33,11 @@ def test_burst_deck_plays_the_sequence_with_bpsk_leading():
         minus = level(bpsk, late - benches.BPSK_LEAD) > 2.6
         played += ("-" if minus else "+") if on else "0"
     assert played == benches.BURST_SEQUENCE
-    for edge in bpsk[0][1::2][1:]:
+    times, levels = bpsk
+    starts = [times[i] for i in range(len(times) - 1)
+              if levels[i] != levels[i + 1] and times[i] > benches.PD_RELEASE]
+    assert starts
+    for edge in starts:
         slot = (edge + benches.BPSK_LEAD - benches.BURST_FIRST_SYMBOL) / benches.SYMBOL_PERIOD
         assert abs(slot - round(slot)) < 1e-6
 
