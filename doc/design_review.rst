@@ -55,7 +55,10 @@ First review
      - serious
      - Data sources holding a symbol drive 16 mA through the 50 ohm
        terminations in power-down.
-     - Terminations opened by HV MOS switches in power-down.
+     - The 100 ohm differential termination is two 50 ohm halves, each with
+       an HV PMOS switch in series that opens in power-down. Opening only the
+       centre node would still let a source holding a symbol drive about 4 mA
+       through both halves.
      - pdcur bench with both data pairs attached at valid CML levels (row
        pd_current)
    * - DR-6

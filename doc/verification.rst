@@ -100,4 +100,76 @@ The decks run with gear integration, reltol of 1e-4 and a 1 Tohm shunt from
 every node to ground (rshunt). Without the shunt the operating point fails at
 -40 C on nodes that have no DC path while awake, such as the keeper string.
 
-RESULTS_AND_TIMES
+Run times
+---------
+
+Wall-clock minutes of one bench at one corner on this 8-core machine, while
+many other runs shared it, so they are upper bounds. Each macro bench spends
+most of its time in the first 40 ns, where the LO is off and the time step is
+held to 20 ps by the clock edges and the wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a CI
+     - Minutes each
+   * - burst
+     - 4
+     - 10 to 19
+   * - psat
+     - 4
+     - 9 to 16
+   * - wake
+     - 4
+     - 7 to 17
+   * - stress (four states each)
+     - 4
+     - 13
+   * - ook
+     - 12
+     - about 4
+   * - bpsk
+     - 24
+     - about 3
+   * - settle
+     - 4
+     - about 8
+   * - pae
+     - 4
+     - about 8
+   * - pdcur
+     - 4
+     - 2
+   * - stab, startup
+     - 8
+     - under 0.2
+   * - seq
+     - 1
+     - under 0.1
+   * - flow
+     - 1
+     - 2.5
+
+The whole CI run (.ci/run on a clean clone) is recorded below once it has run.
+
+Status
+------
+
+The rows that are not met stand in signoff/pending with their figures and
+reasons. In short, the first cut meets the burst at every corner, Psat, DC
+power, the OOK on/off ratio, power-down current, LO amplifier stability,
+reference start-up and the sequencer rows. It misses OOK settling (55 ps at tt)
+and wake-up (44.6 ns at tt), and the peak collector-emitter voltage at
+fast_cold (3.30 V in the LO amplifier cascode). At -40 C the operating point of
+some core runs does not converge in ngspice, so the BPSK phase error and the
+DC collector-emitter voltage are not measured at every corner. Those rows are
+pending too. None of these rows has had three recorded attempts yet.
+
+Not run
+-------
+
+No block is drawn, so nothing here is extracted, and the psat row is judged on
+the schematic output stage although the specification binds it extracted. The
+link model, its bench and the four planted faults are not built. The crossed
+corners (fast and hot at low supply, slow and cold) have not been run.
