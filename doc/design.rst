@@ -160,6 +160,15 @@ The sequencer synthesises to 39 sg13g2 cells. Its transistor netlist is
 written from the Yosys netlist by flow/seq_spice.py, and the macro benches
 simulate those transistors.
 
+Schematic parasitics
+--------------------
+
+The kit's MOS subcircuits compute the source and drain junction areas and
+perimeters from w and ng when they are left at zero, so the schematics give
+only w, l and ng. pa_core and driver carry estimated wire loads of 2 to 5 fF
+on their input, middle and output nets. lo_amp, bpsk_mod and data_buf do not
+carry wire loads yet.
+
 Lumped passives
 ---------------
 

@@ -177,3 +177,27 @@ singular matrix at an internal node of the keeper string, which is switched
 off while awake and has no DC path then. The simulations now add a 1 Tohm
 shunt from every node to ground (ngspice option rshunt), which stands for the
 leakage that holds such nodes in silicon. Its current is a few picoamps a node.
+
+Macro benches failing to start at -40 C
+---------------------------------------
+
+From their operating point in power-down, burst, psat and wake failed at
+fast_cold, and a gmin of 1e-10 (now set for every run) did not cure it. They
+now start from zero with every supply and data source ramped up over 1 ns
+while pd is held, which is also how the part powers up. With the data sources
+at full level from the first instant, the BPSK receiver's input devices were
+forward-biased against an unpowered vcc_mod and the run stopped at 8 ps with a
+time step too small, so the data sources ramp with the supplies.
+
+Core benches still fail their operating point at -40 C in some runs: one of
+six bpsk mismatch samples at slow_cold, four at fast_cold, and the awake
+states of the stress bench at slow_cold. Those rows are pending. wake at
+fast_cold stops at 20 ns in the pa_core vb follower when the output stage is
+enabled.
+
+Macro benches timing out under load
+-----------------------------------
+
+With every bench at every corner running at once on eight cores, burst and
+psat at tt passed the 20 minute time-out of the bench. A burst run alone takes
+about 11 minutes, so the macro benches and the stress bench now have 30 minutes.

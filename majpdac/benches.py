@@ -41,6 +41,13 @@ WAKE_FINAL = (170e-9, 200e-9)
 PDCUR_WINDOW = (30e-9, 50e-9)
 
 
+def vdig():
+    try:
+        return float(os.environ["SIGNOFF_VDIG"])
+    except (KeyError, ValueError):
+        raise WaveformError("SIGNOFF_VDIG is not set to a number") from None
+
+
 def table(folder, bench, scale="time"):
     return read_table(Path(folder) / f"{bench}.txt", scale)
 
@@ -70,9 +77,7 @@ def psat(folder, vdd):
     watts = power.carrier_power(time, differential(data), LO_FREQUENCY, start, stop)
     currents = supply_currents(data, SUPPLIES)
     volts = {name: vdd for name in BLOCK_SUPPLIES}
-    volts["vdig"] = float(os.environ.get("SIGNOFF_VDIG", "nan"))
-    if not np.isfinite(volts["vdig"]):
-        raise WaveformError("SIGNOFF_VDIG is not set")
+    volts["vdig"] = vdig()
     pdc = sum(-power.mean_over(time, currents[name], start, stop) * volts[name]
               for name in SUPPLIES)
     return {"psat_dbm": power.dbm(watts), "pdc_mw": pdc * 1e3}
@@ -103,17 +108,16 @@ def settle_figures(folder, vdd):
     ook_in = column(data, "v(ook_p)") - column(data, "v(ook_n)")
     centre, z = sliding(time, differential(data), LO_FREQUENCY, time[0], time[-1])
     magnitude = np.abs(z)
-    edges = []
-    for planned, rising in SETTLE_EDGES:
-        edges.append((crossing(time, ook_in, 0.0, rising, after=planned - 50e-12), rising))
-    on_levels = []
-    rises, falls = [], []
+    edges = [(crossing(time, ook_in, 0.0, rising, after=planned - 50e-12), rising)
+             for planned, rising in SETTLE_EDGES]
     bounds = [edge for edge, _ in edges] + [SETTLE_END]
+
+    # the on level before the first edge sets the falling edges' floor
     first_on = (centre > bounds[0] - 100e-12) & (centre < bounds[0])
-    on_levels.append(float(np.mean(magnitude[first_on])))
+    on_level = float(np.mean(magnitude[first_on]))
+    rises, falls = [], []
     for index, (edge, rising) in enumerate(edges):
-        value = settle.edge_settle(centre, magnitude, edge, bounds[index + 1], rising,
-                                   on_level=max(on_levels))
+        value = settle.edge_settle(centre, magnitude, edge, bounds[index + 1], rising, on_level)
         (rises if rising else falls).append(value)
     rise, fall = settle.worst(rises), settle.worst(falls)
     return {"rise_ps": rise * 1e12, "fall_ps": fall * 1e12,
@@ -123,8 +127,7 @@ def settle_figures(folder, vdd):
 def wake_figures(folder, vdd):
     data = table(folder, "wake")
     time = column(data, "time")
-    release = crossing(time, column(data, "v(pd)"), 0.5 * float(os.environ.get("SIGNOFF_VDIG", "1.2")),
-                       rising=False)
+    release = crossing(time, column(data, "v(pd)"), 0.5 * vdig(), rising=False)
     currents = {name: -value for name, value in supply_currents(data, BLOCK_SUPPLIES).items()}
     worst, times = wake.wake_time(time, currents, release, *WAKE_FINAL)
     figures = {"wake_ns": worst * 1e9}
