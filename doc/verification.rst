@@ -151,7 +151,7 @@ held to 20 ps by the clock edges and the wake-up.
      - 1
      - 2.5
 
-The whole CI run (.ci/run on a clean clone) is recorded below once it has run.
+The whole CI run, .ci/run on a clean clone with an empty HOME on this 8-core machine, took 25 minutes of wall time and 188 CPU minutes, and ended SIGNOFF OPEN with every failed item on the pending list.
 
 Status
 ------
