@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from majpdac import benches
 
@@ -52,3 +53,13 @@ def test_settle_deck_edges_match_the_measurement():
     for edge, rising in benches.SETTLE_EDGES:
         before, after = level((times, levels), edge - 1e-12), level((times, levels), edge + 20e-12)
         assert (after > before) == rising
+
+
+def test_settle_deck_flips_bpsk_ahead_of_every_ook_edge():
+    bpsk_times, bpsk_levels = pwl("settle.sp", "vbp")
+    starts = [bpsk_times[i] for i in range(len(bpsk_times) - 1)
+              if bpsk_levels[i] != bpsk_levels[i + 1]]
+    edges = [edge for edge, _ in benches.SETTLE_EDGES]
+    assert len(starts) == len(edges)
+    for start, edge in zip(starts, edges):
+        assert start + benches.BPSK_LEAD == pytest.approx(edge, abs=1e-15)
