@@ -28,7 +28,3 @@ def mean_over(time, value, start, stop):
         raise WaveformError(f"no samples between {start:.4g} and {stop:.4g} s")
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
-
-def supply_power(time, currents, volts, start, stop):
-    """DC power drawn from the supplies; ngspice gives a source's current into its + node."""
-    return sum(-mean_over(time, current, start, stop) * volts for current in currents)
