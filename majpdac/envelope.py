@@ -7,6 +7,13 @@ from .waveform import WaveformError, uniform
 SAMPLES_PER_CYCLE = 64
 
 
+def mixed(time, value, frequency, start, stop):
+    """Waveform on a grid of T / SAMPLES_PER_CYCLE, mixed down by e^(-j w t)."""
+    step = 1.0 / frequency / SAMPLES_PER_CYCLE
+    grid, samples = uniform(time, value, step, start, stop)
+    return grid, samples * np.exp(-2j * np.pi * frequency * grid)
+
+
 def sliding(time, value, frequency, start, stop):
     """Complex envelope z(t) = (2/T) * integral over [t - T/2, t + T/2] of v e^(-j w t).
 
@@ -15,16 +22,13 @@ def sliding(time, value, frequency, start, stop):
     """
     if frequency <= 0:
         raise WaveformError("carrier frequency must be positive")
-    period = 1.0 / frequency
-    step = period / SAMPLES_PER_CYCLE
-    grid, samples = uniform(time, value, step, start, stop)
+    grid, baseband = mixed(time, value, frequency, start, stop)
     if len(grid) <= SAMPLES_PER_CYCLE:
         raise WaveformError("window shorter than one carrier cycle")
-    mixed = samples * np.exp(-2j * np.pi * frequency * grid)
     # trapezoid over exactly one cycle, by a running sum
     weights = np.full(SAMPLES_PER_CYCLE + 1, 1.0)
     weights[0] = weights[-1] = 0.5
-    z = np.convolve(mixed, weights, mode="valid") * step * 2.0 / period
+    z = np.convolve(baseband, weights, mode="valid") * 2.0 / SAMPLES_PER_CYCLE
     centre = grid[SAMPLES_PER_CYCLE // 2: SAMPLES_PER_CYCLE // 2 + len(z)]
     return centre, z
 
@@ -36,7 +40,5 @@ def fundamental(time, value, frequency, start, stop):
     if cycles < 1:
         raise WaveformError("window shorter than one carrier cycle")
     stop = start + cycles * period
-    step = period / SAMPLES_PER_CYCLE
-    grid, samples = uniform(time, value, step, start, stop)
-    mixed = samples * np.exp(-2j * np.pi * frequency * grid)
-    return 2.0 * np.trapezoid(mixed, grid) / (stop - start)
+    grid, baseband = mixed(time, value, frequency, start, stop)
+    return 2.0 * np.trapezoid(baseband, grid) / (stop - start)
