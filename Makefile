@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist seq seq-bench flow burst check test crossed psat-long clean
+.PHONY: all deps netlist seq seq-bench flow layout layout-png burst check test crossed psat-long clean
 
-all: deps netlist seq
+all: deps netlist seq layout
 
 # Python packages, installed once per build folder
 deps: build/requirements.stamp
@@ -43,6 +43,29 @@ seq-bench:
 # routed sequencer, slack at slow and fast, routing violations
 flow:
 	flow/seq_flow.sh
+
+# pa_core layout: the kit's PCells for its resistors and MIM capacitors, then the
+# Magic script in a scratch folder, because Magic reads back any .mag it finds.
+# $(PYTHON_EXE) is the Python that has the klayout module.
+PYTHON_EXE ?= python3
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core_pcells.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/pcells.py $@
+
+build/layout/pa_core.gds: layout/pa_core.tcl build/layout/pa_core_pcells.gds
+	rm -f build/layout/*.mag build/layout/pa_core.gds
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/pa_core.tcl \
+	  > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q -e CLASH -e 'Error parsing' build/layout/magic.log; then \
+	  grep -e CLASH -e Error build/layout/magic.log; rm -f $@; exit 1; fi
+	@test -s $@
+
+# the drawn core for the README and the datasheet
+layout-png: build/layout/pa_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png
 
 # Netlist from inside xschem/ so that the project's own symbols are found.
 # xschem exits 1 with no netlist when HOME has no .xschem folder.

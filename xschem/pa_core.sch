@@ -25,11 +25,9 @@ C {devices/lab_pin.sym} -560 0 0 0 {name=l101 lab=vss}
 C {sg13g2_pr/npn13G2.sym} -520 300 0 0 {name=QLp model=npn13G2 spiceprefix=X Nx=10}
 T {peak fT at the Psat current, carries the full drive} -560 310 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -440 300 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} -500 400 0 1 {name=RBALp w=2e-05 l=4e-07 model=rppd body=vss spiceprefix=X b=0 m=2}
-T {ballast lowers the electro-thermal loop gain} -520 445 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 400 0 1 {name=RBALp w=2.5e-05 l=5e-07 model=rppd body=vss spiceprefix=X b=0 m=2}
+T {ballast lowers the electro-thermal loop gain; 0.5 um is the shortest rppd the kit draws, so w grew with it} -520 445 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -500 350 0 1 {name=l103 lab=bal_p}
-C {devices/capa.sym} -400 180 0 0 {name=Cwmp m=1 value=2f}
-T {wire estimate, short stack strap} -385 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -150 60 0 0 {name=CUBp model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 T {differential virtual ground; 8 um holds ub through the envelope overshoot at an OOK rise, which took the upper device to 3.22 V at fast_cold with 5 um} -440 -60 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 0 0 0 0 {name=l104 lab=ub}
@@ -47,15 +45,12 @@ T {holds the middle node at vcc/2 in OOK-off, 1% short to offset the substrate b
 C {devices/lab_pin.sym} -960 50 0 1 {name=l111 lab=vcch}
 C {sg13g2_pr/rhigh.sym} -960 220 0 1 {name=RHBp w=1e-06 l=2.106e-05 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -960 250 0 1 {name=l112 lab=hold_bot}
-C {devices/capa.sym} -900 330 0 0 {name=Cwip m=1 value=3f}
-T {wire estimate, 30 um from the interstage winding} -915 345 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QUn model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l121 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 520 300 0 1 {name=QLn model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=RBALn w=2e-05 l=4e-07 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=RBALn w=2.5e-05 l=5e-07 model=rppd body=vss spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 500 350 0 0 {name=l123 lab=bal_n}
-C {devices/capa.sym} 400 180 0 1 {name=Cwmn m=1 value=2f}
 C {sg13g2_pr/cap_cmim.sym} 150 60 0 1 {name=CUBn model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 180 0 1 {name=MKn l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 180 0 1 {name=l125 lab=pdk}
@@ -69,21 +64,16 @@ C {sg13g2_pr/rhigh.sym} 960 80 0 0 {name=RHTn w=1e-06 l=2.085e-05 model=rhigh bo
 C {devices/lab_pin.sym} 960 50 0 0 {name=l131 lab=vcch}
 C {sg13g2_pr/rhigh.sym} 960 220 0 0 {name=RHBn w=1e-06 l=2.106e-05 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l132 lab=hold_bot}
-C {devices/capa.sym} 900 330 0 1 {name=Cwin m=1 value=3f}
 C {sg13g2_pr/cap_cmim.sym} 1000 -90 0 0 {name=COn model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-C {devices/capa.sym} 1160 -90 0 0 {name=Cwon m=1 value=5f}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l133 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -170 0 0 {name=COp model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
 T {shunts the second harmonic at the collector and tunes xfmr_out} 1400 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 -170 0 0 {name=Cwop m=1 value=5f}
-T {wire estimate, 50 um of top metal to the balun at 0.1 fF/um} 1400 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l134 lab=vss}
 N -500 -30 -500 -200 {lab=out_p}
 N -500 -200 1400 -200 {lab=out_p}
 N 1400 -200 1560 -200 {lab=out_p}
 N 1560 -200 1700 -200 {lab=out_p}
 N 1400 -140 1400 -100 {lab=vss}
-N 1560 -140 1560 -100 {lab=vss}
 N 1400 -100 1560 -100 {lab=vss}
 N 1560 -100 1620 -100 {lab=vss}
 N 500 -30 500 -120 {lab=out_n}
@@ -91,7 +81,6 @@ N 500 -120 1000 -120 {lab=out_n}
 N 1000 -120 1160 -120 {lab=out_n}
 N 1160 -120 1300 -120 {lab=out_n}
 N 1000 -60 1000 -30 {lab=vss}
-N 1160 -60 1160 -30 {lab=vss}
 N 1000 -30 1160 -30 {lab=vss}
 N 1160 -30 1220 -30 {lab=vss}
 N -500 0 -560 0 {lab=vss}
@@ -108,8 +97,6 @@ N -500 30 -500 150 {lab=mid_p}
 N -500 150 -500 270 {lab=mid_p}
 N 500 30 500 150 {lab=mid_n}
 N 500 150 500 270 {lab=mid_n}
-N -500 150 -400 150 {lab=mid_p}
-N 500 150 400 150 {lab=mid_n}
 N -500 150 -560 150 {lab=mid_p}
 N -560 150 -620 150 {lab=mid_p}
 N -620 150 -800 150 {lab=mid_p}
@@ -146,14 +133,10 @@ N -150 480 150 480 {lab=vss}
 N 150 480 400 480 {lab=vss}
 N 400 480 500 480 {lab=vss}
 N 500 480 900 480 {lab=vss}
-N -900 360 -900 480 {lab=vss}
 N -500 430 -500 480 {lab=vss}
-N -400 210 -400 480 {lab=vss}
 N -150 90 -150 480 {lab=vss}
 N 150 90 150 480 {lab=vss}
-N 400 210 400 480 {lab=vss}
 N 500 430 500 480 {lab=vss}
-N 900 360 900 480 {lab=vss}
 T {OOK switch} -300 760 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1020 960 0 0 {name=MOp l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {opens the divider whenever the stage is off, so no pair base sees data while n3 is held} -1060 925 0 1 0.2 0.2 {}
