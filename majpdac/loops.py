@@ -31,9 +31,11 @@ import numpy as np
 from .stress import CORE_PORTS, ROOT, run_deck, spiceinit
 from .waveform import WaveformError, read_table
 
-# loop name: (block, its instance in the bench, instance opened, terminal index among its nodes)
+# loop name: (block, its instance in the bench, instance opened, terminal index among its nodes).
+# An instance given as "@model:node,node" is found by its model and first nodes,
+# because an extracted netlist renames its MOS devices.
 LOOPS = {
-    "pa_core_replica": ("pa_core", "xdut.xpa", "xmgr", 1),
+    "pa_core_replica": ("pa_core", "xdut.xpa", "@sg13_hv_nmos:gdr,h", 1),
     "driver_tail": ("driver", "xdut.xdrv", "xmtd", 1),
     "ptat_core": ("ptat_ref", "xdut.xref", "xm3", 1),
     "lo_amp_replica": ("lo_amp", "xdut.xlo", "xr1", 0),
@@ -49,6 +51,17 @@ KICK_AMPS, KICK_START, KICK_WIDTH, KICK_STOP = 20e-6, 10e-9, 20e-9, 1e-6
 # the kick has died away when the node is back within this share of its
 # largest excursion over the last tenth of the run
 KICK_BACK = 0.02
+
+
+def matches(words, instance):
+    """True when an instance line (split in words) is the instance meant."""
+    if not instance.startswith("@"):
+        return words[0].lower() == instance
+    model, _, nodes = instance[1:].partition(":")
+    wanted = nodes.split(",")
+    found = [word.lower() for word in words[1:] if "=" not in word]
+    return (len(found) > len(wanted) and found[-1] == model
+            and found[:len(wanted)] == wanted)
 
 
 def open_loop(text, block, instance, terminal, name):
@@ -72,7 +85,7 @@ def open_loop(text, block, instance, terminal, name):
                     f"iloop_{name} 0 {driving} dc 0 ac {{{name}_i}}"]
                 return "\n".join(lines) + "\n", driving
             inside = False
-        elif inside and head == instance:
+        elif inside and matches(words, instance):
             if raw.rstrip().endswith("\\") or (index + 1 < len(lines)
                                                 and lines[index + 1].startswith("+")):
                 raise WaveformError(f"{block}.{instance} continues on the next line")

@@ -175,3 +175,23 @@ def test_kick_fails_when_not_seen_or_too_short():
     with pytest.raises(WaveformError):
         short = time < loops.KICK_START + loops.KICK_WIDTH
         loops.kick_died_away(time[short], node[short])
+
+
+EXTRACTED = """.subckt blk d g vss
+X7 d g vss vss sg13_hv_nmos ad=1p w=1u l=1u pre_layout=0
+X8 g g vss vss sg13_hv_nmos ad=1p w=1u l=1u pre_layout=0
+.ends
+"""
+
+
+def test_open_loop_finds_a_renamed_device_by_its_model_and_nodes():
+    text, driving = loops.open_loop(EXTRACTED, "blk", "@sg13_hv_nmos:d,g", 1, "test")
+    assert driving == "g"
+    assert "X7 d loop_test vss vss sg13_hv_nmos ad=1p w=1u l=1u pre_layout=0" in text
+    assert "X8 g g vss vss" in text
+    # the other order of the nodes is another device
+    with pytest.raises(WaveformError):
+        loops.open_loop(EXTRACTED, "blk", "@sg13_hv_nmos:g,d", 1, "test")
+    # a model that is not there
+    with pytest.raises(WaveformError):
+        loops.open_loop(EXTRACTED, "blk", "@sg13_hv_pmos:d,g", 1, "test")
