@@ -1,14 +1,14 @@
-# pa_core bias section, drawn into the current edit cell by draw_bias
+# Bias section of pa_core (cell pa_core_bias), drawn by draw_bias
 
-# base strapped to collector on metal1 around the emitter, for npn units drawn with bs -1 and cs 1
+# diode connection on metal1, for units drawn with bs -1 and cs 1
 proc bias_diode {inst} {
     lassign $::TERM($inst/E) x y
     rect metal1 [expr {$x-1.61}] [expr {$y-1.25}] [expr {$x-1.19}] [expr {$y+1.26}]
     rect metal1 [expr {$x-1.61}] [expr {$y+1.02}] [expr {$x-0.9}] [expr {$y+1.26}]
 }
 
-# The gate contact is only 0.415 um from the neighbouring strips, so a strip
-# cannot pass it on metal4. The tab moves the gate pick-off 1.2 um to one side.
+# The gate contact sits 0.415 um from the strips on either side, too close for
+# a strip to pass it on metal4. The tab moves the gate pick-off sideways.
 proc bias_tab {inst side {length 1.2}} {
     lassign [term $inst/G] gx gt
     set gy [expr {$gt-0.5}]
@@ -18,8 +18,8 @@ proc bias_tab {inst side {length 1.2}} {
     setterm $inst GX $tx $gy 1
 }
 
-# The strips of a 0.3 um device are too small for metal1 and metal2 area, so
-# they get a metal1 extension (along x or y) and a metal2 pad.
+# Strips of the 0.3 and 0.5 um devices fall below the metal1 and metal2
+# minimum area. A metal1 extension and a metal2 pad bring them up to it.
 proc bias_pad {inst t dx dy} {
     lassign [term $inst/$t] x y
     if {$dx != 0} { rect metal1 $x [expr {$y-0.105}] [expr {$x+$dx}] [expr {$y+0.105}] }
@@ -27,14 +27,20 @@ proc bias_pad {inst t dx dy} {
     sq metal2 $x $y 0.42
 }
 
-# strip k of a multi-finger device (the generator labels all but the last)
+# strip k of a multi-finger device (the generator leaves the last one unlabelled)
 proc bias_strip {inst k} {
     lassign [term $inst/D0] x0 y
     lassign [term $inst/S1] x1
     return "@[expr {$x0+$k*($x1-$x0)}],$y,2"
 }
 
-# pin on the top edge; returns the points its drops start from
+# substrate tie centred on a vss trunk
+proc bias_tie {inst x y} {
+    tap $inst ptap1 [expr {$x-0.39}] [expr {$y-0.39}]
+    return $inst/T
+}
+
+# top-edge pin and its drop points
 proc bias_pin {name x w top} {
     rect metal3 [expr {$x-$w/2.}] [expr {$top-1}] [expr {$x+$w/2.}] $top
     box [um [expr {$x-$w/2.}]] [um [expr {$top-1}]] [um [expr {$x+$w/2.}]] [um $top]
@@ -45,11 +51,11 @@ proc bias_pin {name x w top} {
     return [list "@[expr {$x-1}],$y,3" "@$x,$y,3" "@[expr {$x+1}],$y,3"]
 }
 
-# vertical metal4 rail joining trunks of one net, each trunk listing @x,y,3
+# wide metal4 rail between trunks of one net
 proc bias_rail {x y1 y2 w} { vwire metal4 $x $y1 $y2 $w }
 
 proc draw_bias {} {
-    set H 60.0
+    set H 57.5
     set pitch 6.7
     set x0 8.0
 
@@ -59,11 +65,11 @@ proc draw_bias {} {
     foreach name {QF_1 QF_2 QFR_1 QF_3 QF_4 QFR_2 QF_5 QF_6} i {0 1 2 3 4 5 6 7} {
         npn $name [expr {$x0+$i*$pitch}] $yF
     }
-    foreach name {QGB QG_1 QG_2 QGR_1 QG_3 QG_4 QRT} p {0 1.5 2.5 3.5 4.5 5.5 7} {
+    foreach name {QGB QG_1 QG_2 QGR QG_3 QG_4 QRT} p {0 1.5 2.5 3.5 4.5 5.5 7} {
         npn $name [expr {$x0+0.5+$p*$pitch}] $yG 1 -1
     }
 
-    # collector loads and pull-downs, common centroid with their replicas
+    # load and pull-down arrays
     foreach name {RL_1 RL_2 RL_3 RL_4 RLR RL_5 RL_6 RL_7 RL_8} k {0 1 2 3 4 5 6 7 8} {
         res $name rppd_1x5p92 1 5.92 [expr {60+2*$k}] 31.3
     }
@@ -81,6 +87,7 @@ proc draw_bias {} {
     mos MN3R sg13_hv_nmos 35.848 6.0 w 0.5 l 0.45 nf 1
     mos MN3 sg13_hv_nmos 44.448 6.0 w 1 l 0.45 nf 1
     bias_tab MGS -1
+    # MG's tab starts at its first gate, so it runs past all eight
     bias_tab MG 1 [expr {1.2+7*0.83}]
     bias_tab MGR -1
     bias_tab MSGR 1
@@ -95,7 +102,7 @@ proc draw_bias {} {
         npn $name [expr {$x0+$i*$pitch}] $yD2
         bias_diode $name
     }
-    res RC rppd_4x4p35 4 4.35 33.5 37.95
+    res RC rppd_4x4p35 4 4.35 33.5 38.05
     mos MSCQ sg13_hv_nmos 39.5 39.0 w 1 l 0.45 nf 1
     bias_tab MSCQ -1
 
@@ -121,7 +128,8 @@ proc draw_bias {} {
     ntie TKUB 72.5 45.77
     rect nwell 70.8 45.0 71.4 46.54
 
-    # tail mirror, MPM2 as six fingers of the MPM1 unit
+    # Tail mirror. MPM2 is drawn as six fingers of the MPM1 unit, so the
+    # mirror ratio rests on matched fingers.
     mos MTD sg13_hv_nmos 40.0 6.5 w 4 l 0.45 nf 1
     mos MSTG sg13_hv_nmos 47.5 6.0 w 1 l 0.45 nf 1
     mos MSPM sg13_hv_nmos 55.0 6.0 w 1 l 0.45 nf 1
@@ -143,39 +151,40 @@ proc draw_bias {} {
     # decoupling column
     cap CUC cmim_20 20 94.1 0.6
     cap CCQ cmim_18p3 18.3 94.1 25.1
-    cap CGB cmim_8 8 94.1 47.8
+    cap CH cmim_5p8 5.8 94.1 45.0
 
     # cascode reference
     res RUC2 rppd_1x92 1 23 116.0 23.1 4
-    res RUC1 rppd_1x12 1 12 124.0 44.22
-    res RUC3 rppd_1x18p2 1 18.2 126.0 37.32
-    cap CUH cmim_10 10 116.6 1.0
-    mos MSUC sg13_hv_nmos 128.5 6.0 w 2 l 0.45 nf 1
+    res RUC1 rppd_1x12 1 12 124.0 42.72
+    res RUC3 rppd_1x18p2 1 18.2 126.0 35.82
+    cap CUH cmim_10 10 116.3 1.0
+    mos MSUC sg13_hv_nmos 127.348 6.0 w 2 l 0.45 nf 1
     bias_tab MSUC 1
 
     # loop amplifier
-    npn QI 134.5 11.0
-    res REI rppd_1x3p6 1 3.6 138.5 7.0
-    mos MIB sg13_hv_nmos 141.5 6.0 w 1 l 0.45 nf 1
+    res RI rppd_1x19p2 1 19.2 128.0 23.1
+    res RZ rppd_1x10 1 10 130.0 23.1
+    mos MIB sg13_hv_nmos 130.0 6.0 w 1 l 0.45 nf 1
     bias_tab MIB 1
-    res RI rppd_1x19p2 1 19.2 132.0 23.1
-    res RZ rppd_1x10 1 10 134.0 23.1
-    cap CC cmim_8p1 8.1 137.0 26.0
-    cap CH cmim_5p8 5.8 137.0 40.0
+    npn QI 135.5 11.0
+    res REI rppd_1x3p6 1 3.6 139.5 7.0
+    cap CC cmim_8p1 8.1 132.5 26.0
+    cap CGB cmim_8 8 130.5 39.0
 
-    # substrate ties, each centred on a vss trunk
+    # substrate ties
     set ties {}
-    foreach {x y} {17.0 1.5 38.0 1.5 52.0 1.5 70.0 1.5 100.0 1.5 112.0 1.5 125.0 1.5 140.0 1.5 45.5 36.8 76.5 16.5 90.5 54.84} {
-        set name TS[expr {[llength $ties]+1}]
-        tap $name ptap1 [expr {$x-0.39}] [expr {$y-0.39}]
-        lappend ties $name/T
+    foreach x {17.0 38.0 52.0 58.1 70.0 115.2 128.33 137.0} {
+        lappend ties [bias_tie TS[expr {[llength $ties]+1}] $x 1.5]
     }
+    set tie_clamp [bias_tie TSC 45.5 36.8]
+    set tie_loads [bias_tie TSR 76.5 16.5]
+    set tie_top [bias_tie TST 90.5 54.84]
 
     # pins
     foreach {name x w} {
         en_b 0.6 1  vb 2.0 1  n3 3.4 1  en_hold 4.8 1  ub 9.5 1  vccu 16.4 3  vccb 36.45 3
         keep 65.8 1  vcc 74.5 3  tg 77.5 1  vccr 80.3 3  vbr 83.5 1  vss 90.5 3
-        ubc 125.5 1  ubh 127.5 1  ibias 147.0 1
+        ubc 125.5 1  ubh 127.5 1  ibias 141.0 1
     } {
         set pin($name) [bias_pin $name $x $w $H]
     }
@@ -206,22 +215,22 @@ proc draw_bias {} {
     # follower, replica and loads
     net n3 30.3 [concat {QF_1/B QF_2/B QF_3/B QF_4/B QF_5/B QF_6/B QG_1/C QG_2/C QG_3/C QG_4/C MN3/D} \
         {RL_1/1 RL_2/1 RL_3/1 RL_4/1 RL_5/1 RL_6/1 RL_7/1 RL_8/1} $pin(n3)] 0.6
-    net n3r 29.4 {QFR_1/B QFR_2/B QGR_1/C RLR/1 MN3R/D}
+    net n3r 29.4 {QFR_1/B QFR_2/B QGR/C RLR/1 MN3R/D}
     net cfr 28.6 {QFR_1/C QFR_2/C RCR/1}
     net vbr 27.8 [concat {QFR_1/E QFR_2/E RPDR_1/2 RPDR_2/2 QRT/B} $pin(vbr)]
     net vb 26.6 [concat {QF_1/E QF_2/E QF_3/E QF_4/E QF_5/E QF_6/E} \
         {RPD_1/2 RPD_2/2 RPD_3/2 RPD_4/2 RPD_5/2 RPD_6/2} $pin(vb)] 1.2
 
-    # pull-down loop and references, on trunks under the QG row
+    # trunks under the QG row
     set gd [list QG_1/E QG_2/E QG_3/E QG_4/E]
     foreach k {1 3 5 7} { lappend gd [bias_strip MG $k] }
     foreach k {1 3} { lappend gd [bias_strip MGS $k] }
     net en_hold 18.1 [concat {MGS/GX} $pin(en_hold)]
-    net gb 18.9 {QGB/C QG_1/B QG_2/B QGR_1/B QG_3/B QG_4/B RGB/1 RGB1/1 CGB/T}
+    net gb 18.9 {QGB/C QG_1/B QG_2/B QGR/B QG_3/B QG_4/B RGB/1 RGB1/1 CGB/T}
     net gbm 19.7 {QGB/B @85.5,19.7,3}
     net h 20.5 {MG/GX MGR/GX QI/C RI/1 RZ/1 CH/T}
     net gd 21.3 $gd
-    net gdr 22.1 {QGR_1/E MGR/D MSGR/D}
+    net gdr 22.1 {QGR/E MGR/D MSGR/D}
     net pm 21.3 {QRT/C MSPM/D MPM1/D MPM1/G MPM2/G}
     net ert 22.1 {QRT/E RRT/1}
 
@@ -236,33 +245,39 @@ proc draw_bias {} {
 
     # cascode reference
     net ubc 24.0 [concat {CUC/T RUC2/1 RUC3/1 MSUC/D} $pin(ubc)]
-    net ubh 57.3 [concat {RUC1/2 RUC3/2 CUH/T} $pin(ubh)]
+    net ubh 55.8 [concat {RUC1/2 RUC3/2 CUH/T} $pin(ubh)]
 
     # loop amplifier
     net hz 35.3 {RZ/2 CC/T}
     net ei 13.0 {QI/E REI/2}
-    net ibias 4.5 [concat {QI/B MIB/D @137.6,26.5,5} $pin(ibias)]
+    net ibias 4.5 [concat {QI/B MIB/D @133.0,27.0,5} $pin(ibias)]
 
-    # vccr: RL trunk, bottom trunk and top trunk on one rail
+    # vccr trunks on one rail
+    set rail 80.3
     set vccr [list MPM1/S @83.5,8.0,5]
     foreach k {1 3 5} { lappend vccr [bias_strip MPM2 $k] }
-    net vccr 4.3 [concat $vccr {@80.3,4.3,3}] 1.0
-    net vccr 38.8 {RL_1/2 RL_2/2 RL_3/2 RL_4/2 RLR/2 RL_5/2 RL_6/2 RL_7/2 RL_8/2 RCR/2 @80.3,38.8,3 RUC1/1 RI/2 @137.5,45.0,5} 1.5
-    net vccr 57.0 [concat {RGB/2 @80.3,57.0,3 @95.0,55.0,5} $pin(vccr)] 1.5
-    bias_rail 80.3 4.3 57.0 1.0
+    net vccr 4.3 [concat $vccr [list @$rail,4.3,3]] 1.0
+    net vccr 38.8 [concat {RL_1/2 RL_2/2 RL_3/2 RL_4/2 RLR/2 RL_5/2 RL_6/2 RL_7/2 RL_8/2 RCR/2} \
+        [list @$rail,38.8,3] {RUC1/1 RI/2 @95.2,46.2,5 @130.5,40.0,5}] 1.5
+    net vccr 55.3 [concat {RGB/2} [list @$rail,55.3,3] $pin(vccr)] 1.5
+    bias_rail $rail 4.3 55.3 1.0
 
-    # vss: band trunks tied by rails at x 58.1 and 92.9
+    # vss trunks on two rails
+    set left 58.1
+    set right 92.9
     set vss [list QGB/E MGR/S MSGR/S MN3/S MN3R/S MTD/S MSTG/S MSPM/S RUC2/2 MSUC/S MIB/S REI/1 @95.0,3.0,5 @117.0,3.0,5]
     foreach k {0 2 4 6 8} { lappend vss [bias_strip MG $k] }
     foreach k {0 2 4} { lappend vss [bias_strip MGS $k] }
-    net vss 1.5 [concat $vss [lrange $ties 0 7] {@58.1,1.5,3 @92.9,1.5,3}] 1.5
-    net vss 16.5 {RPD_1/1 RPD_2/1 RPDR_1/1 RPD_3/1 RPD_4/1 RPDR_2/1 RPD_5/1 RPD_6/1 RGB2/1 @58.1,16.5,3 TS10/T} 1.2
-    net vss 36.8 {QM2_1/E QM2_2/E MSCQ/S MUB/S @58.1,36.8,3 TS9/T} 0.8
-    net vss 30.0 {@94.2,30.0,5 @92.9,30.0,3}
-    net vss 54.84 [concat {RRT/2 @92.9,54.84,3 TS11/T} $pin(vss)] 1.0
-    bias_rail 58.1 1.5 36.8 0.6
-    bias_rail 92.9 1.5 54.84 0.6
+    net vss 1.5 [concat $vss $ties [list @$left,1.5,3 @$right,1.5,3]] 1.5
+    net vss 16.5 [concat {RPD_1/1 RPD_2/1 RPDR_1/1 RPD_3/1 RPD_4/1 RPDR_2/1 RPD_5/1 RPD_6/1 RGB2/1} \
+        $tie_loads [list @$left,16.5,3]] 1.2
+    net vss 36.8 [concat {QM2_1/E QM2_2/E MSCQ/S MUB/S} $tie_clamp [list @$left,36.8,3]] 1.0
+    net vss 30.0 [list @94.2,30.0,5 @$right,30.0,3] 1.0
+    net vss 54.84 [concat {RRT/2} $tie_top [list @$right,54.84,3] $pin(vss)] 1.0
+    bias_rail $left 1.5 36.8 0.6
+    bias_rail $right 1.5 54.84 0.6
 
+    # en_b, top and bottom trunks on the edge lane
     net en_b 3.0 {MSGR/GX MN3/GX MN3R/GX MSTG/GX MSPM/GX MSUC/GX MIB/GX @0.6,3.0,3}
     join 0.6 3.0 52.1
 }
