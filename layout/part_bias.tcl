@@ -51,6 +51,15 @@ proc bias_pin {name x w top} {
     return [list "@[expr {$x-1}],$y,3" "@$x,$y,3" "@[expr {$x+1}],$y,3"]
 }
 
+# point on the bottom plate of a MIM (its B terminal on metal5)
+proc bias_plate {inst x y} {
+    lassign $::TERM($inst/B) bx by
+    lassign $::TERM($inst/T) tx ty
+    set half [expr {$ty-$by-2.1+0.6}]
+    if {abs($x-$bx) > $half-0.3 || abs($y-$by) > $half-0.3} { error "$x,$y is off the plate of $inst" }
+    return "@$x,$y,5"
+}
+
 # wide metal4 rail between trunks of one net
 proc bias_rail {x y1 y2 w} { vwire metal4 $x $y1 $y2 $w }
 
@@ -87,7 +96,7 @@ proc draw_bias {} {
     mos MN3R sg13_hv_nmos 35.848 6.0 w 0.5 l 0.45 nf 1
     mos MN3 sg13_hv_nmos 44.448 6.0 w 1 l 0.45 nf 1
     bias_tab MGS -1
-    # MG's tab starts at its first gate, so it runs past all eight
+    # MG's tab runs from its first gate past all eight
     bias_tab MG 1 [expr {1.2+7*0.83}]
     bias_tab MGR -1
     bias_tab MSGR 1
@@ -128,8 +137,8 @@ proc draw_bias {} {
     ntie TKUB 72.5 45.77
     rect nwell 70.8 45.0 71.4 46.54
 
-    # Tail mirror. MPM2 is drawn as six fingers of the MPM1 unit, so the
-    # mirror ratio rests on matched fingers.
+    # Tail mirror. MPM2 is drawn as six fingers of the MPM1 unit to keep the
+    # mirror ratio on matched fingers.
     mos MTD sg13_hv_nmos 40.0 6.5 w 4 l 0.45 nf 1
     mos MSTG sg13_hv_nmos 47.5 6.0 w 1 l 0.45 nf 1
     mos MSPM sg13_hv_nmos 55.0 6.0 w 1 l 0.45 nf 1
@@ -148,10 +157,11 @@ proc draw_bias {} {
         res $name $cell 1 $l $x 23.1
     }
 
-    # decoupling column
+    # capacitor column
     cap CUC cmim_20 20 94.1 0.6
     cap CCQ cmim_18p3 18.3 94.1 25.1
     cap CH cmim_5p8 5.8 94.1 45.0
+    cap CGB cmim_8 8 105.6 45.0
 
     # cascode reference
     res RUC2 rppd_1x92 1 23 116.0 23.1 4
@@ -169,7 +179,6 @@ proc draw_bias {} {
     npn QI 135.5 11.0
     res REI rppd_1x3p6 1 3.6 139.5 7.0
     cap CC cmim_8p1 8.1 132.5 26.0
-    cap CGB cmim_8 8 130.5 39.0
 
     # substrate ties
     set ties {}
@@ -210,7 +219,6 @@ proc draw_bias {} {
     net vccb 43.7 [concat {RC/2} $pin(vccb)] 1.0
     net cq 34.5 {QM_1/C QM_2/C RC/1 MSCQ/D QF_1/C QF_2/C QF_3/C QF_4/C QF_5/C QF_6/C CCQ/T} 1.2
     net cm 35.8 {QM_1/E QM_2/E QM2_1/C QM2_2/C}
-    net en_b 52.1 [concat {MSCQ/GX @0.6,52.1,3} $pin(en_b)]
 
     # follower, replica and loads
     net n3 30.3 [concat {QF_1/B QF_2/B QF_3/B QF_4/B QF_5/B QF_6/B QG_1/C QG_2/C QG_3/C QG_4/C MN3/D} \
@@ -250,34 +258,36 @@ proc draw_bias {} {
     # loop amplifier
     net hz 35.3 {RZ/2 CC/T}
     net ei 13.0 {QI/E REI/2}
-    net ibias 4.5 [concat {QI/B MIB/D @133.0,27.0,5} $pin(ibias)]
+    net ibias 4.5 [concat {QI/B MIB/D} [bias_plate CC 133.0 27.0] $pin(ibias)]
 
     # vccr trunks on one rail
     set rail 80.3
-    set vccr [list MPM1/S @83.5,8.0,5]
+    set vccr [list MPM1/S [bias_plate CTG 83.5 8.0]]
     foreach k {1 3 5} { lappend vccr [bias_strip MPM2 $k] }
     net vccr 4.3 [concat $vccr [list @$rail,4.3,3]] 1.0
     net vccr 38.8 [concat {RL_1/2 RL_2/2 RL_3/2 RL_4/2 RLR/2 RL_5/2 RL_6/2 RL_7/2 RL_8/2 RCR/2} \
-        [list @$rail,38.8,3] {RUC1/1 RI/2 @95.2,46.2,5 @130.5,40.0,5}] 1.5
+        [list @$rail,38.8,3] {RUC1/1 RI/2} [bias_plate CH 95.2 46.2] [bias_plate CGB 106.5 45.5]] 1.5
     net vccr 55.3 [concat {RGB/2} [list @$rail,55.3,3] $pin(vccr)] 1.5
     bias_rail $rail 4.3 55.3 1.0
 
     # vss trunks on two rails
     set left 58.1
     set right 92.9
-    set vss [list QGB/E MGR/S MSGR/S MN3/S MN3R/S MTD/S MSTG/S MSPM/S RUC2/2 MSUC/S MIB/S REI/1 @95.0,3.0,5 @117.0,3.0,5]
+    set vss [list QGB/E MGR/S MSGR/S MN3/S MN3R/S MTD/S MSTG/S MSPM/S RUC2/2 MSUC/S MIB/S REI/1 \
+        [bias_plate CUC 95.0 3.0] [bias_plate CUH 117.0 3.0]]
     foreach k {0 2 4 6 8} { lappend vss [bias_strip MG $k] }
     foreach k {0 2 4} { lappend vss [bias_strip MGS $k] }
     net vss 1.5 [concat $vss $ties [list @$left,1.5,3 @$right,1.5,3]] 1.5
     net vss 16.5 [concat {RPD_1/1 RPD_2/1 RPDR_1/1 RPD_3/1 RPD_4/1 RPDR_2/1 RPD_5/1 RPD_6/1 RGB2/1} \
         $tie_loads [list @$left,16.5,3]] 1.2
     net vss 36.8 [concat {QM2_1/E QM2_2/E MSCQ/S MUB/S} $tie_clamp [list @$left,36.8,3]] 1.0
-    net vss 30.0 [list @94.2,30.0,5 @$right,30.0,3] 1.0
+    net vss 30.0 [list [bias_plate CCQ 94.2 30.0] @$right,30.0,3] 1.0
     net vss 54.84 [concat {RRT/2} $tie_top [list @$right,54.84,3] $pin(vss)] 1.0
     bias_rail $left 1.5 36.8 0.6
     bias_rail $right 1.5 54.84 0.6
 
     # en_b, top and bottom trunks on the edge lane
+    net en_b 52.1 [concat {MSCQ/GX @0.6,52.1,3} $pin(en_b)]
     net en_b 3.0 {MSGR/GX MN3/GX MN3R/GX MSTG/GX MSPM/GX MSUC/GX MIB/GX @0.6,3.0,3}
     join 0.6 3.0 52.1
 }
