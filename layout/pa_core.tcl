@@ -254,28 +254,27 @@ proc rf_side {s} {
     proc terms {units t} { set r {}; foreach i $units { lappend r $i/$t }; return $r }
 
     # ballast under the array, hold divider and upper-base and output caps outboard
-    res RBAL${s}_1 rppd_25x0p5 25 0.5 [mo 38.5 25] -24
-    res RBAL${s}_2 rppd_25x0p5 25 0.5 [mo 12.5 25] -24
+    res RBAL${s}_1 rppd_25x0p5 25 0.5 [mo 38.5 25] -25.5
+    res RBAL${s}_2 rppd_25x0p5 25 0.5 [mo 12.5 25] -25.5
     res RHB$s rhigh_1x21p06 1 21.06 [mo 72 1] -16.5
     res RHT$s rhigh_1x20p85 1 20.85 [mo 74.5 1] -17.8
     cap CUB$s cmim_8 8 [mo 79 8] -16
-    cap CO$s cmim_3p7 3.7 [mo 83.3 3.7] -1
 
     # stack nets
-    net mid_$s 4.8 [concat [terms $u(topL) C] [terms $u(topU) E] RHB$s/2 [pt 69.2 4.8 3] $::keepmid($s)] 1.0
-    net out_$s 6.4 [concat [terms $u(topU) C] CO$s/T [pt 70.6 6.4 3]] 1.2
-    net bal_$s -4.6 [concat [terms $u(topL) E] [terms $u(botL) E] [pt 67.8 -4.6 3]] 1.0
-    net in_$s -6.0 [concat [terms $u(topL) B] [terms $u(botL) B] [pt 95 -6.0 3]] 0.8
-    net mid_$s -19.2 [concat [terms $u(botL) C] [terms $u(botU) E] RHT$s/1 [pt 69.2 -19.2 3]] 1.0
-    net out_$s -20.8 [concat [terms $u(botU) C] [pt 70.6 -20.8 3]] 1.2
+    net mid_$s 4.8 [concat [terms $u(topL) C] [terms $u(topU) E] RHB$s/2 [pt 69.2 4.8 3] $::keepmid($s)] 0.6
+    net out_$s 7.4 [concat [terms $u(topU) C] [pt 70.6 7.4 3]] 0.8
+    net bal_$s -4.3 [concat [terms $u(topL) E] [terms $u(botL) E] [pt 67.8 -4.3 3]] 0.8
+    net in_$s -9.0 [concat [terms $u(topL) B] [terms $u(botL) B] [pt 66.2 -9.0 3]] 0.5
+    net mid_$s -19.2 [concat [terms $u(botL) C] [terms $u(botU) E] RHT$s/1 [pt 69.2 -19.2 3]] 0.6
+    net out_$s -21.8 [concat [terms $u(botU) C] [pt 70.6 -21.8 3]] 0.8
     join [mx 69.2] -19.2 4.8 mid_$s
-    join [mx 70.6] -20.8 6.4 out_$s
-    net bal_$s -22.2 [list [pt 67.8 -22.2 3] [pt 60 -23.22 1] [pt 50 -23.22 1] [pt 40 -23.22 1] \
-        [pt 34 -23.22 1] [pt 24 -23.22 1] [pt 15 -23.22 1]] 0.8
-    join [mx 67.8] -22.2 -4.6 bal_$s
+    join [mx 70.6] -21.8 7.4 out_$s
+    net bal_$s -23.6 [list [pt 67.8 -23.6 3] [pt 60 -24.72 1] [pt 50 -24.72 1] [pt 40 -24.72 1] \
+        [pt 34 -24.72 1] [pt 24 -24.72 1] [pt 15 -24.72 1]] 0.8
+    join [mx 67.8] -23.6 -4.3 bal_$s
     lappend ::shared(ub) {*}[terms $u(topU) B] {*}[terms $u(botU) B] CUB$s/T
-    lappend ::shared(vss) [pt 60 -24.28 1] [pt 50 -24.28 1] [pt 40 -24.28 1] [pt 34 -24.28 1] \
-        [pt 24 -24.28 1] [pt 15 -24.28 1] CUB$s/B CO$s/B
+    lappend ::shared(vss) [pt 60 -25.78 1] [pt 50 -25.78 1] [pt 40 -25.78 1] [pt 34 -25.78 1] \
+        [pt 24 -25.78 1] [pt 15 -25.78 1] CUB$s/B
     lappend ::shared(hold_bot) RHB$s/1
     lappend ::shared(vcch) RHT$s/2
 }
@@ -285,16 +284,16 @@ proc rf_side {s} {
 proc rf_axis {} {
     set ::side 1
     npn QREP 0 0 -1 1
-    res RREP rppd_1x31p46_s4 1 7.865 -3.5 13 4
-    mos MKp sg13_hv_nmos -8.6 12.5 w 2 l 0.45 nf 1
-    mos MKBp sg13_hv_pmos -8.39 16.0 w 2 l 0.45 nf 1
-    mos MKn sg13_hv_nmos 7.47 12.5 w 2 l 0.45 nf 1
-    mos MKBn sg13_hv_pmos 6.85 16.0 w 2 l 0.45 nf 1
-    ntie TKp -11.0 17.6
-    ntie TKn 11.0 17.6
-    rect nwell -12.2 16.0 -6.02 19.24
-    rect nwell 6.02 16.0 12.2 19.24
-    foreach {name x y} {TA1 -6.4 -25.0 TA2 5.6 -25.0 TA3 4.6 21.2 TA4 -5.4 21.2 TA5 -80 -24.9 TA6 79.2 -24.9} {
+    res RREP rppd_1x31p46_s4 1 7.865 -3.5 14.5 4
+    mos MKp sg13_hv_nmos -8.6 14.0 w 2 l 0.45 nf 1
+    mos MKBp sg13_hv_pmos -8.39 17.5 w 2 l 0.45 nf 1
+    mos MKn sg13_hv_nmos 7.47 14.0 w 2 l 0.45 nf 1
+    mos MKBn sg13_hv_pmos 6.85 17.5 w 2 l 0.45 nf 1
+    ntie TKp -11.0 19.1
+    ntie TKn 11.0 19.1
+    rect nwell -12.2 17.5 -6.02 20.74
+    rect nwell 6.02 17.5 12.2 20.74
+    foreach {name x y} {TA1 -6.4 -26.3 TA2 5.6 -26.3 TA3 4.6 22.7 TA4 -5.4 22.7 TA5 -80 -26.2 TA6 79.2 -26.2} {
         tap $name ptap1 $x $y
     }
     set ::keepmid(p) {MKp/D MKBp/S}
@@ -350,18 +349,18 @@ proc rfpts {args} { set r {}; foreach {x y l} $args { lappend r "@$x,$y,$l" }; r
 # nets of the axis, the OOK switch and the lanes to the channel below
 proc rf_nets {} {
     # axis
-    net erep 10.6 {QREP/E RREP/1}
-    net keep 9.9 [concat MKp/S MKBp/D MKn/D MKBn/D [rfpts 87.2 9.9 3]]
-    net pdk 11.3 [concat MKp/G MKn/G [rfpts 89.6 11.3 3]]
-    net pdk_b 20.8 [concat MKBp/G MKBn/G [rfpts 88.4 20.8 3]]
-    net vss 22.6 [concat RREP/2 TA3/T TA4/T [rfpts -92 22.6 3 92 22.6 3]] 1.0
-    net ibias 24.0 [concat QREP/C [rfpts 90.8 24.0 3]]
-    net vcc 25.4 [concat TKp/T TKn/T [rfpts 86.0 25.4 3]]
+    net erep 12.1 {QREP/E RREP/1}
+    net keep 11.4 [concat MKp/S MKBp/D MKn/D MKBn/D [rfpts 87.2 11.4 3]]
+    net pdk 12.8 [concat MKp/G MKn/G [rfpts 89.6 12.8 3]]
+    net pdk_b 22.3 [concat MKBp/G MKBn/G [rfpts 88.4 22.3 3]]
+    net vss 24.1 [concat RREP/2 TA3/T TA4/T [rfpts -92 24.1 3 92 24.1 3]] 1.0
+    net ibias 25.5 [concat QREP/C [rfpts 90.8 25.5 3]]
+    net vcc 26.9 [concat TKp/T TKn/T [rfpts 86.0 26.9 3]]
     net vbr -2.6 [concat QREP/B [rfpts -90.8 -2.6 3]]
-    net vcch 9.0 [concat $::shared(vcch) [rfpts -89.6 9.0 3]] 0.6
-    net hold_bot -27 [concat $::shared(hold_bot) [rfpts -88.4 -27 3]] 0.6
-    net ub -7.4 [concat $::shared(ub) [rfpts 0 -7.4 3]] 0.8
-    net vss -25.6 [concat $::shared(vss) TA1/T TA2/T TA5/T TA6/T TS6/T TS7/T [rfpts -92 -25.6 3 92 -25.6 3]] 1.0
+    net vcch 10.5 [concat $::shared(vcch) [rfpts -89.6 10.5 3]] 0.6
+    net hold_bot -28.2 [concat $::shared(hold_bot) [rfpts -88.4 -28.2 3]] 0.6
+    net ub -6.4 [concat $::shared(ub) [rfpts 0 -6.4 3]] 0.6
+    net vss -27.0 [concat $::shared(vss) TA1/T TA2/T TA5/T TA6/T TS6/T TS7/T [rfpts -92 -27.0 3 92 -27.0 3]] 1.0
 
     # OOK switch, above and below its npn row
     net n3 -29.0 [concat QA_1/C QA_2/C QA_3/C [rfpts -79 -29.0 3]]
@@ -410,12 +409,12 @@ proc rf_nets {} {
 
     # lanes
     foreach {x y1 y2 n} {
-        0 -7.4 -69.2 ub   -40.5 -32.0 -70.2 ccas   40.5 -32.0 -70.2 cdu
+        0 -6.4 -69.2 ub   -40.5 -32.0 -70.2 ccas   40.5 -32.0 -70.2 cdu
         -79 -29.0 -78.2 n3   -77 -39.0 -79.2 vccr   -42 -42.0 -77.2 ubh
         -14.1 -46.0 -75.2 tg   5.75 -47.0 -76.2 ubc   -28.5 -48.0 -74.2 en_bl   -30 -49.0 -73.2 en_b
-        -92 22.6 -68.0 vss   92 22.6 -68.0 vss   -90.8 -2.6 -86.2 vbr   -89.6 9.0 -81.2 vcch
-        -88.4 -27 -80.2 hold_bot   86.0 25.4 -72.2 vcc   87.2 9.9 -82.2 keep
-        88.4 20.8 -84.2 pdk_b   89.6 11.3 -83.2 pdk   90.8 24.0 -85.2 ibias} {
+        -92 24.1 -68.0 vss   92 24.1 -68.0 vss   -90.8 -2.6 -86.2 vbr   -89.6 10.5 -81.2 vcch
+        -88.4 -28.2 -80.2 hold_bot   86.0 26.9 -72.2 vcc   87.2 11.4 -82.2 keep
+        88.4 22.3 -84.2 pdk_b   89.6 12.8 -83.2 pdk   90.8 25.5 -85.2 ibias} {
         join $x $y1 $y2 $n
     }
 }
@@ -886,8 +885,8 @@ rf_nets
 if {[check_nets]} { error "pa_core: nets too close, see the CLASH lines" }
 
 # ports of pa_core, in the schematic's order, each on its own metal3
-foreach {name x y} [list in_p -95 -6.0  in_n 95 -6.0  vb [lindex $pin(vb) 0] [lindex $pin(vb) 1] \
-        out_p -80 6.4  out_n 80 6.4  ook_p -95 -64.6  ook_n 95 -64.6  ibias 90.8 -85.2 \
+foreach {name x y} [list in_p -66.2 -9.0  in_n 66.2 -9.0  vb [lindex $pin(vb) 0] [lindex $pin(vb) 1] \
+        out_p -70.6 7.4  out_n 70.6 7.4  ook_p -95 -64.6  ook_n 95 -64.6  ibias 90.8 -85.2 \
         en [lindex $pin(en) 0] [lindex $pin(en) 1]  pdk 89.6 -83.2  pdk_b 88.4 -84.2  keep 87.2 -82.2 \
         vcc 86.0 -72.2  vss 92 -68.0] {
     sq metal3 $x $y 0.4

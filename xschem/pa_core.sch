@@ -64,25 +64,14 @@ C {sg13g2_pr/rhigh.sym} 960 80 0 0 {name=RHTn w=1e-06 l=2.085e-05 model=rhigh bo
 C {devices/lab_pin.sym} 960 50 0 0 {name=l131 lab=vcch}
 C {sg13g2_pr/rhigh.sym} 960 220 0 0 {name=RHBn w=1e-06 l=2.106e-05 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l132 lab=hold_bot}
-C {sg13g2_pr/cap_cmim.sym} 1000 -90 0 0 {name=COn model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l133 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -170 0 0 {name=COp model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-T {shunts the second harmonic at the collector and tunes xfmr_out} 1400 -80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 -100 0 1 {name=l134 lab=vss}
 N -500 -30 -500 -200 {lab=out_p}
 N -500 -200 1400 -200 {lab=out_p}
 N 1400 -200 1560 -200 {lab=out_p}
 N 1560 -200 1700 -200 {lab=out_p}
-N 1400 -140 1400 -100 {lab=vss}
-N 1400 -100 1560 -100 {lab=vss}
-N 1560 -100 1620 -100 {lab=vss}
 N 500 -30 500 -120 {lab=out_n}
 N 500 -120 1000 -120 {lab=out_n}
 N 1000 -120 1160 -120 {lab=out_n}
 N 1160 -120 1300 -120 {lab=out_n}
-N 1000 -60 1000 -30 {lab=vss}
-N 1000 -30 1160 -30 {lab=vss}
-N 1160 -30 1220 -30 {lab=vss}
 N -500 0 -560 0 {lab=vss}
 N 500 0 560 0 {lab=vss}
 N -500 300 -440 300 {lab=vss}
