@@ -456,3 +456,29 @@ With the clamp as two diodes, the clamp node cq had no DC path in power-down
 still moved 23 mV in the last 10 us of the 60 us entry hold, so the stress
 bench stopped (make crossed, stress, schematic). MSCQ now holds it at vss in
 power-down; the entry then settles to 7 mV in its last 10 us there.
+
+pa_core lost 2.7 dB of Psat when first extracted
+------------------------------------------------
+
+The first drawing of pa_core ran every stack net on a 1.0 to 1.2 um metal3
+trunk 0.5 um from its neighbour. Extracted, each collector carried 33 fF of
+wiring (15 fF of it to the middle node beside it), each middle node 38 fF and
+each base 24 fF (10 fF to the emitter trunk), against the 2 to 5 fF that the
+schematic had estimated. Psat at tt fell from 12.9 to 10.2 dBm (psat, tt,
+extracted). Runs of the same deck with the extracted capacitors edited showed
+where it went: without the output caps CO, 11.7 dBm; halving the wiring on the
+collectors, the bases or the middle nodes gave back 0.9, 0.4 and 0.7 dB.
+
+The trunks are now 0.5 to 0.8 um wide, the collector trunk sits 2 um from the
+middle node's, the base trunk 2 um from the emitter and upper-base trunks, and
+the input and output ports end at the array instead of running to the cell
+edge. CO (3.7 um MIM on each collector) is gone, because the collector straps
+now supply the shunt capacitance that it gave xfmr_out. Psat at tt is 12.88 dBm
+on the extracted stage (psat, tt, extracted, commit c6ed855).
+
+pa_core ballast resistor shorter than the kit draws
+---------------------------------------------------
+
+The ballast was 20 um by 0.4 um of rppd, but the kit's rppd PCell draws no
+body shorter than 0.5 um. It is now 25 um by 0.5 um, the same squares and so
+the same resistance apart from the contact term.
