@@ -328,6 +328,105 @@ passives, 2.85 V, 85 C). It took 20 minutes on the eight cores.
 
 The crossed corners stay out of CI; no locked corner was changed.
 
+Output stage alone
+------------------
+
+signoff/pa_core.toml judges pa_core by itself against its own locked limits
+(signoff/pa_core.limits.toml). Its one row, pa_core_vce_peak, bounds the peak
+collector-emitter voltage of every HBT in the stage at 3.15 V, on the
+extracted netlist. The layout is not drawn yet, so the configuration has
+`layout = ""`, the row is pending, and its schematic item is what runs now.
+
+The bench pa_drive (majpdac/pa_drive.py) places pa_core between xfmr_drv and
+xfmr_out, with 50 ohm across the xfmr_out secondary as in majpdac_core. Each
+side of the xfmr_drv primary is driven at 84 GHz with 1 V through 50 ohm,
+ramped up over 1 ns. The other ports see what the macro gives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Source
+   * - vcc
+     - the supply, 3.15 V
+   * - en, pdk_b
+     - the supply through 50 ohm
+   * - pdk
+     - 0 V through 50 ohm
+   * - keep
+     - two 12.2 Mohm resistors across the supply, as the keeper's vcc/2 tap
+   * - ibias
+     - a source through 100 kohm, set for the i_pa current at the ibias node
+       voltage: 20.0 uA at tt, 14.2 uA at slow_cold, 21.8 uA at slow_hot,
+       17.0 uA at fast_cold
+   * - ook_p, ook_n
+     - data_buf's open-circuit levels (the supply, and the supply less
+       0.46 V at tt) through its 148 ohm load resistor, 8 ps edges
+
+These levels come from DC runs of the schematic ptat_ref, data_buf and keeper
+at 3.15 V. The bench holds them per corner and fails at a corner it does not
+know.
+
+The run starts from the awake operating point with OOK on, switches OOK off at
+20 ns with the drive still running, and ends at 26 ns. The figure is the
+largest magnitude of Vce of any HBT over the whole run, and the bench also prints each
+phase's peak, the device and time of the worst, the output power and the
+temperature rise. npn13G2 heats itself with a time constant near 5.5 ns, and
+at fast_cold the peak climbs 70 mV between 1 ns and 20 ns of drive, so the on
+phase runs 20 ns. A phase counts as settled when the means over its last two
+2 ns windows, carried forward as one exponential, leave less than 5 mV of peak
+and 2 K of temperature to come. The 6 ns off phase lets the bias nodes settle but
+not the devices cool, and the bench says so. Its late peak lies about 1.2 V
+under the figure and falls as the stage cools.
+
+At tt, 0.7, 1.0, 1.4 and 2.0 V of drive give 12.7, 13.5, 13.7 and 13.6 dBm,
+so 1 V is 0.2 dB from saturation. Past saturation the figure still depends
+strongly on the drive. After 1.5 ns at fast_cold, 0.8, 1.0 and 1.4 V read
+2.77, 3.00 and 3.53 V at about the same output power. With 1 V the lower
+bases get 1.16 V of differential fundamental at fast_cold, where the schematic
+driver in the macro gives them 0.93 V, so the figure errs high.
+
+Figures on the schematic, from `signoff run signoff/pa_core.toml` (the four
+corners at once on the eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vce_peak_v
+     - Worst device and time
+     - Output power
+     - Temperature rise
+     - ngspice
+   * - tt
+     - 2.684 V
+     - QUn, OOK-off edge, 20.007 ns
+     - 13.51 dBm
+     - 42.6 K
+     - 305 s
+   * - slow_cold
+     - 2.515 V
+     - QUn, end of the drive ramp, 0.98 ns
+     - 12.53 dBm
+     - 33.3 K
+     - 283 s
+   * - slow_hot
+     - 2.537 V
+     - QUp, OOK-off edge, 20.011 ns
+     - 12.48 dBm
+     - 35.5 K
+     - 222 s
+   * - fast_cold
+     - 3.069 V
+     - QUn, on phase, 19.85 ns
+     - 13.67 dBm
+     - 54.4 K
+     - 380 s
+
+At the slow corners the peak falls as the stage heats, and at slow_cold the
+end of the drive ramp reads 26 mV above the settled on phase. Run alone, the
+bench took 5.7 minutes at tt and 8.2 minutes at fast_cold.
+
 Status
 ------
 
