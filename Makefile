@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist seq seq-bench flow layout layout-png burst check test crossed psat-long clean
+.PHONY: all deps netlist seq seq-bench flow layout extracted layout-png burst check test crossed psat-long clean
 
-all: deps netlist seq layout
+all: deps netlist seq layout extracted
 
 # Python packages, installed once per build folder
 deps: build/requirements.stamp
@@ -63,6 +63,15 @@ build/layout/pa_core.gds: layout/pa_core.tcl build/layout/pa_core_pcells.gds
 	  grep -e CLASH -e Error build/layout/magic.log; rm -f $@; exit 1; fi
 	@test -s $@
 
+# The netlist that every bench simulates: Magic's extraction through signoff,
+# with parallel MOS fingers merged and coupling capacitors under 0.1 fF dropped
+# (layout/reduce.py says how much capacitance it kept)
+extracted: build/extracted/pa_core_sim.spice
+
+build/extracted/pa_core_sim.spice: build/layout/pa_core.gds build/netlist/pa_core.spice layout/reduce.py layout/extract.toml
+	signoff extract layout/extract.toml pa_core
+	$(PYTHON) layout/reduce.py build/extracted/pa_core.spice $@ 0.1e-15
+
 # the drawn core for the README and the datasheet
 layout-png: build/layout/pa_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png
@@ -83,9 +92,19 @@ burst: all
 	signoff sim signoff/majpdac.toml burst --corner tt
 	$(PYTHON) -m majpdac.plot build/signoff/majpdac.sim.burst/spec/burst/tt doc/burst_tt.png
 
+# The configurations run side by side, so pa_core's four long pa_drive runs
+# fill the cores that the macro's shorter benches leave idle.
 check: all test
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$${entry#*:}.toml"; cat build/check/$${entry#*:}.log; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Records too long for CI, kept in doc/verification.rst with their failures.
 # Each block's benches at the crossings of process, supply, temperature and

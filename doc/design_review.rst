@@ -267,9 +267,12 @@ built circuit, or of a bench that hid one.
      - moderate
      - Every leaf schematic was a grid of device symbols joined by labels,
        so its topology could not be read.
-     - Partly. The keeper and ptat_ref are redrawn as wired diagrams (core
-       in the middle, supplies on rails at the top and bottom, the pb bus
-       to the outputs); ptat_ref's netlist is byte for byte the one of its
-       label grid. pa_core, driver, lo_amp, bpsk_mod, data_buf and
-       level_shift are still label grids.
-     - listed in signoff/pending (schematic_drawings)
+     - Partly. The keeper, ptat_ref and pa_core are redrawn as wired
+       diagrams (supplies on rails at the top and bottom; in pa_core the two
+       halves mirrored about the stack pair, inputs on the left, outputs on
+       the right). netgen matched pa_core's new netlist to its label grid's
+       ("Circuits match uniquely"), and every device line is the same after
+       sorting; ptat_ref's netlist is byte for byte the old one. Driver,
+       lo_amp, bpsk_mod, data_buf and level_shift are still label grids.
+     - netgen comparison of the two pa_core netlists, run once outside CI; the rest
+       listed in signoff/pending (schematic_drawings)

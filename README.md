@@ -57,13 +57,15 @@ tt (28.2 ns), pdcur at fast_cold (1.18 uA) and stress at tt (1.676 V,
 
 ## Using it
 
-    make            # Python packages if missing, netlists from the xschem schematics, sequencer gates
+    make            # Python packages if missing, netlists from the xschem schematics, sequencer gates, pa_core's GDS
     make burst      # the ten-symbol burst at tt, demodulated, with doc/burst_tt.png
     make check      # tests, then signoff on every configuration, then signoff/pending
+    make layout-png # doc/pa_core_layout.png from the GDS that make builds
 
 `make check` is what CI runs (`.ci/run`). The tools it needs are ngspice,
-xschem, Yosys, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3,
-and `signoff`, the project's sign-off command. The Python packages that the
+xschem, Magic, netgen, Yosys, Icarus Verilog, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3, a Python with KLayout's module in `$PYTHON_EXE`, and
+`signoff`, the project's sign-off command. The Python packages that the
 project imports are listed in `requirements.txt`, and every make target above
 installs them with pip when they are missing. `make flow` runs the sequencer
 through the PDK's OpenROAD flow in `$FLOW_HOME`. Two records are too long for
@@ -80,6 +82,7 @@ which is the state of this cut.
 | Folder | Contents |
 |---|---|
 | xschem/ | one leaf block a schematic, with the reason for each size beside the device |
+| layout/ | the Magic script that draws pa_core, and the kit PCells it places |
 | spice/ | lumped transformers (passives.spice) and the two assembly levels |
 | rtl/ | the wake-up sequencer and its self-checking testbench |
 | flow/ | sequencer synthesis, gate netlist writer and OpenROAD flow script |
