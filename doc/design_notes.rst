@@ -482,3 +482,24 @@ pa_core ballast resistor shorter than the kit draws
 The ballast was 20 um by 0.4 um of rppd, but the kit's rppd PCell draws no
 body shorter than 0.5 um. It is now 25 um by 0.5 um, the same squares and so
 the same resistance apart from the contact term.
+
+OOK-off left the extracted stage partly on at fast_cold
+-------------------------------------------------------
+
+With pa_core extracted, the OOK on/off ratio fell to 5.7 dB at fast_cold and
+86 GHz (24.7 dB at tt and 84 GHz, against 64.6 dB on the schematic), and the
+burst at fast_cold decided two 0 symbols wrongly: after the OOK fall the
+output stayed at a third of its on amplitude for the rest of the window (ook
+and burst, fast_cold, extracted, CI run of commit 7b5318f). The same deck with
+pa_core's extracted capacitors removed turned off within 50 ps (40.9 dB), and
+removing them a net group at a time gave back only part of it each, so no one
+strap was to blame. The on/off ratio was worst at 86 GHz and best at 81 GHz.
+The bases' 24 fF of wiring each had moved the interstage resonance, and with
+the stack off the larger LO swing on its bases kept it conducting on the
+peaks.
+
+xfmr_drv's secondary was sized for the schematic (ls = 2 lp = 100 pH). At
+70 pH the on/off ratio at fast_cold reads 41.3, 35.2 and 32.6 dB at 81, 84
+and 86 GHz, 39.4 dB at tt and 84 GHz, and Psat rises to 13.11 dBm at tt, 8.66
+dBm at slow_cold and 10.83 dBm at slow_hot (ook and psat, edited copies of the
+CI decks, extracted). 78 pH left only 23.4 dB at fast_cold and 86 GHz.

@@ -332,10 +332,11 @@ Output stage alone
 ------------------
 
 signoff/pa_core.toml judges pa_core by itself against its own locked limits
-(signoff/pa_core.limits.toml). Its one row, pa_core_vce_peak, bounds the peak
-collector-emitter voltage of every HBT in the stage at 3.15 V, on the
-extracted netlist. The layout is not drawn yet, so the configuration has
-`layout = ""`, the row is pending, and its schematic item is what runs now.
+(signoff/pa_core.limits.toml), on its drawn layout: zero DRC errors in the
+kit's KLayout deck, an LVS match of Magic's extraction to the schematic, the
+extracted netlist in every simulation, and the planted layout fault. Its one
+row, pa_core_vce_peak, bounds the peak collector-emitter voltage of every HBT
+in the stage at 3.15 V.
 
 The bench pa_drive (majpdac/pa_drive.py) places pa_core between xfmr_drv and
 xfmr_out, with 50 ohm across the xfmr_out secondary as in majpdac_core. Each
@@ -369,25 +370,27 @@ know.
 
 The run starts from the awake operating point with OOK on, switches OOK off at
 20 ns with the drive still running, and ends at 26 ns. The figure is the
-largest magnitude of Vce of any HBT over the whole run, and the bench also prints each
-phase's peak, the device and time of the worst, the output power and the
-temperature rise. npn13G2 heats itself with a time constant near 5.5 ns, and
-at fast_cold the peak climbs 70 mV between 1 ns and 20 ns of drive, so the on
-phase runs 20 ns. A phase counts as settled when the means over its last two
-2 ns windows, carried forward as one exponential, leave less than 5 mV of peak
-and 2 K of temperature to come. The 6 ns off phase lets the bias nodes settle but
-not the devices cool, and the bench says so. Its late peak lies about 1.2 V
+largest magnitude of Vce of any HBT over the whole run, and the bench also
+prints each phase's peak, the device and time of the worst, the output power
+and the temperature rise. npn13G2 heats itself with a time constant near
+5.5 ns, and at fast_cold the peak climbs 70 mV between 1 ns and 20 ns of
+drive, so the on phase runs 20 ns. A phase counts as settled when the means
+over its last two 2 ns windows, carried forward as one exponential, leave
+less than 5 mV of peak and 2 K of temperature to come. The 6 ns off phase
+lets the bias nodes settle but not the devices cool, and the bench says so
+(settled = 0 at every corner). The off phase's late peak lies about 0.5 V
 under the figure and falls as the stage cools.
 
-At tt, 0.7, 1.0, 1.4 and 2.0 V of drive give 12.7, 13.5, 13.7 and 13.6 dBm,
-so 1 V is 0.2 dB from saturation. Past saturation the figure still depends
-strongly on the drive. After 1.5 ns at fast_cold, 0.8, 1.0 and 1.4 V read
-2.77, 3.00 and 3.53 V at about the same output power. With 1 V the lower
-bases get 1.16 V of differential fundamental at fast_cold, where the schematic
-driver in the macro gives them 0.93 V, so the figure errs high.
+At tt on the schematic, 0.7, 1.0, 1.4 and 2.0 V of drive gave 12.7, 13.5,
+13.7 and 13.6 dBm, so 1 V is 0.2 dB from saturation. Past saturation the
+figure still depends strongly on the drive. After 1.5 ns at fast_cold, 0.8,
+1.0 and 1.4 V read 2.77, 3.00 and 3.53 V at about the same output power. With
+1 V the lower bases get 1.16 V of differential fundamental at fast_cold,
+where the schematic driver in the macro gives them 0.93 V, so the figure errs
+high.
 
-Figures on the schematic, from `signoff run signoff/pa_core.toml` (the four
-corners at once on the eight cores):
+Figures on the extracted stage, from the CI run of `signoff run
+signoff/pa_core.toml` on commit 7b5318f (the four corners at once):
 
 .. list-table::
    :header-rows: 1
@@ -399,33 +402,65 @@ corners at once on the eight cores):
      - Temperature rise
      - ngspice
    * - tt
-     - 2.684 V
-     - QUn, OOK-off edge, 20.007 ns
-     - 13.51 dBm
-     - 42.6 K
-     - 305 s
+     - 2.670 V
+     - QUn, drive ramp, 0.65 ns
+     - 13.66 dBm
+     - 39.0 K
+     - 571 s
    * - slow_cold
-     - 2.515 V
-     - QUn, end of the drive ramp, 0.98 ns
-     - 12.53 dBm
-     - 33.3 K
-     - 283 s
+     - 2.598 V
+     - QUn, drive ramp, 0.83 ns
+     - 12.76 dBm
+     - 31.6 K
+     - 720 s
    * - slow_hot
-     - 2.537 V
-     - QUp, OOK-off edge, 20.011 ns
-     - 12.48 dBm
-     - 35.5 K
-     - 222 s
+     - 2.657 V
+     - QUn, OOK-off edge, 20.02 ns
+     - 12.73 dBm
+     - 32.8 K
+     - 572 s
    * - fast_cold
-     - 3.069 V
-     - QUn, on phase, 19.85 ns
-     - 13.67 dBm
-     - 54.4 K
-     - 380 s
+     - 2.832 V
+     - QUp, on phase, 19.26 ns
+     - 13.81 dBm
+     - 55.4 K
+     - 813 s
 
-At the slow corners the peak falls as the stage heats, and at slow_cold the
-end of the drive ramp reads 26 mV above the settled on phase. Run alone, the
-bench took 5.7 minutes at tt and 8.2 minutes at fast_cold.
+On the schematic the same bench read 2.684, 2.515, 2.537 and 3.069 V.
+
+Layout
+------
+
+layout/pa_core.tcl draws pa_core in Magic from the kit's cells: npn13G2 from
+sg13g2_pr.gds, read with `gds readonly true`, the resistors and MIM
+capacitors from the kit's KLayout PCells (layout/pcells.py writes them to one
+GDS, because Magic's own resistor generator leaves out EXTBlock), and the HV
+MOS from Magic's generator. Every npn13G2 with Nx emitters is drawn as Nx
+single-emitter units, and the units of each stack device are interleaved in
+two rows (lower, upper, lower, ... nine a row), so the lower and upper device
+of a side share a centroid. The two halves are mirrored about the axis, with
+the replica QREP, the keeper switches and the OOK switch pairs on it, and the
+bias and enable logic are subcells below a channel that carries their nets.
+Metal3 runs across and metal4 up and down; every net names its trunk height
+and its terminals, and the script refuses to write a GDS if two nets come
+closer than the metal spacing. The drawn core is 58230 um2 (pa_core.area_um2,
+its bounding box).
+
+The benches do not simulate Magic's flat extraction as it stands. signoff
+extracts it (make extracted), and layout/reduce.py merges the parallel fingers
+of each MOS into one device with m and drops coupling capacitors under 0.1 fF,
+which keeps 98.5% of the capacitance. signoff's pex item checks that this
+netlist matches the schematic and holds at least half of Magic's
+capacitance. With every finger and all 1144 capacitors, one nanosecond of
+pa_drive at fast_cold took 114 s of ngspice; the reduced netlist took 21 s.
+
+The first extraction cost 2.7 dB of Psat at tt. The design notes record what
+was changed in the layout and the circuit to win it back.
+
+The planted layout fault (tests/faults/ballast_strap_off.patch) loses the
+continuation line of the lower emitter trunk, so the inner ballast resistor
+of each half has no strap to the emitters. lvs refuses the patched layout in
+the faults check.
 
 Status
 ------

@@ -48,10 +48,12 @@ x1 p1 p2 pct s1 s2 sct xfmr_ct lp=100p ls=100p k=0.7 q=12 f0=84e9
 * --- output path: driver to pa_core, pa_core to the 50 ohm load ---
 
 * driver to pa_core
-* lp small, so it carries the limited driver current when pa_core is off (0.25 V per side), and ls = 2 lp gives 0.37 V per side when on
+* lp small, so it carries the limited driver current when pa_core is off
+* ls = 1.4 lp tunes out the drawn pa_core's bases with their 24 fF of wiring each; at 2 lp, sized for the
+* schematic, the extracted stage stayed partly on with OOK off at fast_cold (5.7 dB on/off at 86 GHz)
 * k = 0.75 is what stacked windings of this size reach
 .subckt xfmr_drv p1 p2 pct s1 s2 sct
-x1 p1 p2 pct s1 s2 sct xfmr_ct lp=50p ls=100p k=0.75 q=12 f0=84e9
+x1 p1 p2 pct s1 s2 sct xfmr_ct lp=50p ls=70p k=0.75 q=12 f0=84e9
 .ends xfmr_drv
 
 * pa_core to the 50 ohm differential load
