@@ -4,9 +4,19 @@ majpdac datasheet
 majpdac is a 3-state power-DAC transmitter cell on IHP SG13G2 for E-band
 backhaul. It takes an 84 GHz LO at 0 dBm and gives +Psat, 0 or -Psat into a
 50 ohm differential load at 10 Gbaud, set by BPSK and OOK data, with a
-power-down pin and a sequenced wake-up. This cut is simulated from the
-schematics. No block is drawn yet, so no figure comes from an extracted
-layout and the area is not known.
+power-down pin and a sequenced wake-up. The output stage pa_core is drawn,
+and every figure below is simulated with its extracted layout and the other
+blocks' schematics. The drawn core of pa_core is 58230 um2 (its bounding box,
+pa_core.area_um2); the other blocks are not drawn yet, so the area of the
+whole macro is not known.
+
+.. image:: pa_core_layout.png
+   :width: 600
+
+The plot is pa_core as layout/pa_core.tcl draws it (make layout-png): the two
+stack halves mirrored about the axis at the top, the OOK switch below them,
+the bias section at the lower left and the enable logic with the keeper
+reservoir at the lower right.
 
 Operating conditions
 --------------------
