@@ -42,13 +42,15 @@ Operating conditions
 Performance
 -----------
 
-Each figure is from the schematic netlists, from the CI run of make check on
-commit 28243ea, and names its bench. The worst column is the worst over
-every run of this circuit at the four locked corners: tt (3.0 V, 27 C),
-slow_cold (ss, 2.85 V, -40 C), slow_hot (ss, 2.85 V, 85 C) and fast_cold (ff,
-3.15 V, -40 C); the stress bench runs them at 3.15 V. The previous cut's
-worst BPSK phase error was 9.43 degrees (fast_cold, sample 2). Figures at
-the crossed corners are in the verification record.
+Each figure is from the CI run of make check on commit a259cfa, with pa_core
+extracted from its layout and the other blocks as schematics, and names its
+bench. The worst column is the worst at the four locked corners: tt (3.0 V,
+27 C), slow_cold (ss, 2.85 V, -40 C), slow_hot (ss, 2.85 V, 85 C) and
+fast_cold (ff, 3.15 V, -40 C); the stress and pa_drive benches run them at
+3.15 V, and pa_drive's figures are from the CI run of signoff/pa_core.toml on
+commit 7b5318f (2.77 V at fast_cold after xfmr_drv was retuned, in a run of
+that corner alone). Figures at the crossed corners are in the verification
+record and were taken on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -65,53 +67,53 @@ the crossed corners are in the verification record.
      - burst
    * - Worst + or - burst symbol along the held + (project row)
      - at least 0.7
-     - 0.973
-     - 0.884 (slow_hot)
+     - 0.707
+     - 0.579 (slow_hot), not met
      - burst
    * - Largest 0 burst symbol (project row)
      - at most 0.1
-     - 0.006
-     - 0.018 (fast_cold)
+     - 0.015
+     - 0.017 (slow_hot)
      - burst
-   * - Psat at 84 GHz
+   * - Psat at 84 GHz, output stage extracted
      - at least 5 dBm
-     - 12.90 dBm
-     - 7.58 dBm (slow_cold)
+     - 13.11 dBm
+     - 8.66 dBm (slow_cold)
      - psat
    * - DC power at Psat
      - at most 350 mW
-     - 341.5 mW; about 3 mW more after 26 ns of LO
+     - 338.3 mW
      - judged at tt only
-     - psat, psat-long
+     - psat
    * - OOK on/off, 81 to 86 GHz
      - at least 20 dB
-     - 64.6 dB at 84 GHz
-     - 29.8 dB (fast_cold, 86 GHz)
+     - 39.4 dB at 84 GHz
+     - 32.6 dB (fast_cold, 86 GHz)
      - ook
    * - BPSK phase error, six mismatch samples
      - at most 15 deg
-     - 3.52 deg
-     - 6.64 deg (fast_cold, sample 4)
+     - 0.92 deg
+     - 6.37 deg (fast_cold, sample 4)
      - bpsk
    * - OOK envelope settling
      - at most 50 ps
-     - 43.5 ps
-     - 61.5 ps (slow_hot), not met
+     - 59.5 ps
+     - 96.7 ps (slow_hot), not met
      - settle
    * - BPSK flip settling within 10 deg (project row)
      - at most 50 ps
-     - 67.4 ps
-     - 85.8 ps (fast_cold), not met
+     - 69.4 ps
+     - 79.1 ps (fast_cold), not met
      - settle
    * - Wake-up to 2%
      - at most 40 ns
-     - 28.2 ns
-     - 31.1 ns (slow_hot)
+     - 28.5 ns
+     - 32.0 ns (slow_hot)
      - wake
    * - Peak vcc_pa current at wake-up with OOK off, against the on current
      - none
-     - 0.61
-     - 0.79 (fast_cold)
+     - 0.59
+     - 0.79 (slow_cold)
      - wake
    * - Power-down current at 85 C
      - at most 2 uA
@@ -120,14 +122,19 @@ the crossed corners are in the verification record.
      - pdcur
    * - DC collector-emitter voltage at 3.15 V
      - at most 1.6 V
-     - 1.676 V
-     - 1.680 V (slow_cold), not met
+     - 1.648 V
+     - 1.655 V (slow_cold), not met
      - stress
    * - Peak collector-emitter voltage at 3.15 V
      - at most 3.2 V
-     - 2.86 V
-     - 3.14 V (fast_cold)
+     - 2.94 V
+     - 3.07 V (fast_cold)
      - stress
+   * - pa_core alone, peak collector-emitter voltage at 3.15 V
+     - at most 3.2 V
+     - 2.67 V
+     - 2.83 V (fast_cold)
+     - pa_drive
    * - LO amplifier mu-factor, 1 to 300 GHz
      - at least 1
      - 1.41
@@ -135,8 +142,8 @@ the crossed corners are in the verification record.
      - stab
    * - Least bias-loop phase margin
      - at least 45 deg
-     - 68.6 deg
-     - 66.4 deg (fast_cold)
+     - 65.9 deg
+     - 56.6 deg (fast_cold)
      - loops
    * - Reference current after a slow ramp
      - at least 5 uA
@@ -145,8 +152,8 @@ the crossed corners are in the verification record.
      - startup
    * - Output-stage peak PAE (stretch)
      - at least 10%
-     - 9.9%
-     - 8.3% (slow_hot)
+     - 10.7%
+     - 9.3% (slow_hot)
      - pae
    * - Sequencer testbench failures, unknowns after reset
      - 0, 0

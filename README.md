@@ -17,43 +17,45 @@ power-down in a fixed order.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet),
-from the CI run of `make check` on commit 28243ea at the four locked corners
-(tt: 3.0 V, 27 C; slow_cold: ss, 2.85 V, -40 C; slow_hot: ss, 2.85 V, 85 C;
-fast_cold: ff, 3.15 V, -40 C; the stress bench at 3.15 V), and names the bench
-that made it. The worst column is the worst over every run of this circuit;
-the full table is written by `make check` into
-`build/signoff/majpdac/spec/table.md`. Rows not yet met are listed in
-`signoff/pending` with their figures and attempts.
+pa_core, the output stage, is drawn (layout/pa_core.tcl) and every bench of
+the macro simulates its extracted layout with the other blocks' schematics.
+The figures below are from the CI run of `make check` on commit a259cfa at
+the four locked corners (tt: 3.0 V, 27 C; slow_cold: ss, 2.85 V, -40 C;
+slow_hot: ss, 2.85 V, 85 C; fast_cold: ff, 3.15 V, -40 C; the stress and
+pa_drive benches at 3.15 V), and name the bench that made them. The full
+table is written by `make check` into `build/signoff/majpdac/spec/table.md`.
+Rows not yet met are listed in `signoff/pending` with their figures and
+attempts.
 
 | Figure | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
 | Burst symbols wrong, 10 Gbaud | 0 | 0 | 0 at every corner | burst |
-| Worst + or - burst symbol along the held + (project row) | at least 0.7 | 0.973 | 0.884 (slow_hot) | burst |
-| Largest 0 burst symbol (project row) | at most 0.1 | 0.006 | 0.018 (fast_cold) | burst |
-| Psat at 84 GHz | at least 5 dBm | 12.90 dBm | 7.58 dBm (slow_cold) | psat |
-| DC power at Psat | at most 350 mW | 341.5 mW; about 3 mW more after 26 ns of LO | judged at tt only | psat, psat-long |
-| OOK on/off, 81 to 86 GHz | at least 20 dB | 64.6 dB at 84 GHz | 29.8 dB (fast_cold, 86 GHz) | ook |
-| BPSK phase error, six mismatch samples | at most 15 deg | 3.52 deg | 6.64 deg (fast_cold, sample 4) | bpsk |
-| OOK envelope settling | at most 50 ps | 43.5 ps | 61.5 ps (slow_hot), not met | settle |
-| BPSK flip settling within 10 deg (project row) | at most 50 ps | 67.4 ps | 85.8 ps (fast_cold), not met | settle |
-| Wake-up to 2% | at most 40 ns | 28.2 ns | 31.1 ns (slow_hot) | wake |
+| Worst + or - burst symbol along the held + (project row) | at least 0.7 | 0.707 | 0.579 (slow_hot), not met | burst |
+| Largest 0 burst symbol (project row) | at most 0.1 | 0.015 | 0.017 (slow_hot) | burst |
+| Psat at 84 GHz, output stage extracted | at least 5 dBm | 13.11 dBm | 8.66 dBm (slow_cold) | psat |
+| DC power at Psat | at most 350 mW | 338.3 mW | judged at tt only | psat |
+| OOK on/off, 81 to 86 GHz | at least 20 dB | 39.4 dB at 84 GHz | 32.6 dB (fast_cold, 86 GHz) | ook |
+| BPSK phase error, six mismatch samples | at most 15 deg | 0.92 deg | 6.37 deg (fast_cold, sample 4) | bpsk |
+| OOK envelope settling | at most 50 ps | 59.5 ps | 96.7 ps (slow_hot), not met | settle |
+| BPSK flip settling within 10 deg (project row) | at most 50 ps | 69.4 ps | 79.1 ps (fast_cold), not met | settle |
+| Wake-up to 2% | at most 40 ns | 28.5 ns | 32.0 ns (slow_hot) | wake |
 | Power-down current at 85 C | at most 2 uA | 0.65 uA | 1.18 uA (fast_cold) | pdcur |
-| DC collector-emitter voltage at 3.15 V | at most 1.6 V | 1.676 V | 1.680 V (slow_cold), not met | stress |
-| Peak collector-emitter voltage at 3.15 V | at most 3.2 V | 2.86 V | 3.14 V (fast_cold) | stress |
+| DC collector-emitter voltage at 3.15 V | at most 1.6 V | 1.648 V | 1.655 V (slow_cold), not met | stress |
+| Peak collector-emitter voltage at 3.15 V | at most 3.2 V | 2.94 V | 3.07 V (fast_cold) | stress |
+| pa_core alone, peak collector-emitter voltage at 3.15 V | at most 3.2 V | 2.67 V | 2.83 V (fast_cold) | pa_drive |
 | LO amplifier mu-factor, 1 to 300 GHz | at least 1 | 1.41 | 1.33 (fast_cold) | stab |
-| Least bias-loop phase margin | at least 45 deg | 68.6 deg | 66.4 deg (fast_cold) | loops |
+| Least bias-loop phase margin | at least 45 deg | 65.9 deg | 56.6 deg (fast_cold) | loops |
 | Reference current after a slow ramp | at least 5 uA | 20.0 uA | 14.2 uA (slow_cold) | startup |
-| Output-stage peak PAE (stretch) | at least 10% | 9.9% | 8.3% (slow_hot) | pae |
+| Output-stage peak PAE (stretch) | at least 10% | 10.7% | 9.3% (slow_hot) | pae |
 | Sequencer testbench failures, unknowns after reset | 0, 0 | 0, 0 | runs once | seq |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.70 ns, 0.071 ns | flow's slow and fast corners | flow |
 
-The previous cut's worst BPSK phase error was 9.43 degrees (fast_cold,
-sample 2); the circuit has changed since, and no run of this one has read
-more than 6.64 degrees. One change followed that CI run: a power-down hold
-switch on the pa_core clamp node (MSCQ), found at a crossed corner; wake at
-tt (28.2 ns), pdcur at fast_cold (1.18 uA) and stress at tt (1.676 V,
-2.86 V) were run again with it and read as before.
+The pa_drive figures are from the CI run of `signoff run signoff/pa_core.toml`
+on commit 7b5318f, before xfmr_drv was retuned (pa_drive includes it); a
+fast_cold run after the change read 2.77 V. pa_core's drawn core is
+58230 um2 (pa_core.area_um2, its bounding box), drawn as in
+doc/pa_core_layout.png; DRC, LVS, extraction and the planted layout fault
+pass in `signoff run signoff/pa_core.toml`.
 
 ## Using it
 
