@@ -503,3 +503,11 @@ xfmr_drv's secondary was sized for the schematic (ls = 2 lp = 100 pH). At
 and 86 GHz, 39.4 dB at tt and 84 GHz, and Psat rises to 13.11 dBm at tt, 8.66
 dBm at slow_cold and 10.83 dBm at slow_hot (ook and psat, edited copies of the
 CI decks, extracted). 78 pH left only 23.4 dB at fast_cold and 86 GHz.
+
+The 70 pH secondary has a cost that the single-corner runs above did not
+show. In the next CI run (commit a259cfa) the first + or - burst symbol after
+a 0 reached only 0.579 (slow_hot) and 0.624 (slow_cold) of the steady
+amplitude along the held +, against 0.78 with 100 pH, because the OOK rise
+at the slow corners got slower (96.7 ps at slow_hot). Every symbol is still
+decided right; the project's on-share row is pending with the OOK settling
+row that shares its cause.
