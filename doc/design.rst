@@ -160,6 +160,68 @@ The sequencer synthesises to 39 sg13g2 cells. Its transistor netlist is
 written from the Yosys netlist by flow/seq_spice.py, and the macro benches
 simulate those transistors.
 
+Link model
+----------
+
+majpdac/link.py describes the transmitter as a link sees it: the complex
+envelope of the output at the carrier, normalised so that a held + symbol is
+1. The OOK path sets the amplitude a(t), which follows its target (1 when on,
+the off floor 10^(-on_off/20) when off) as a first-order lag that starts a
+path delay after the edge at the pins, with one time constant for rising
+edges and another for falling ones. The BPSK path sets the phasor p(t), which
+moves in a straight line in the complex plane between + (1) and - (g
+e^(j(pi + e)), with the amplitude imbalance g and the phase error e), again
+as a first-order lag behind its own delay. The output is z(t) = a(t) p(t).
+Each decision gets complex Gaussian noise of the output noise floor in a
+bandwidth of the symbol rate, drawn from a fixed seed. The receiver samples
+every symbol at the one phase of the symbol clock that gives the smallest
+EVM, decides 0 below half the on amplitude and + or - by the sign along +,
+and the EVM is the RMS error vector over the on amplitude.
+
+The model bench (majpdac/model.py) takes every figure from runs at the
+corner under test:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - Psat
+     - pa_core with its bias, OOK receiver and output transformer, driven
+       through xfmr_drv with a carrier that steps through eight levels; the
+       carrier power into the bases and out of the collectors at each level
+       gives the compression curve and the input impedance. The driver chain
+       (lo_amp, balun, data receiver, bpsk_mod, driver, xfmr_drv) then runs
+       into a parallel R and C equal to that input impedance, twice, the
+       second time at the level that the first one reached. The collector
+       power at the driver's power, times the output transformer's
+       efficiency from an ac run, is the model's Psat.
+   * - Noise floor
+     - .noise of the awake core at its operating point, into the 50 ohm
+       load. A one-resistor .noise run first checks that rppd makes 4kTR
+       (the bench fails otherwise).
+   * - Phase error, imbalance, on/off ratio, time constants and delays
+     - The whole core from its awake operating point: + held, a BPSK flip to
+       - and back with OOK on, then OOK off and on again after 250 ps. Each
+       step's time constant is its 10% to 90% time over ln 9 and its delay
+       the 50% point less tau ln 2, from the pin edge's midpoint; the slower
+       of the two flips sets the BPSK path.
+
+The core run also gives the transistors' Psat over 1.0 to 1.5 ns, the same
+window as the psat bench, and the model row compares the two. The model's
+Psat never comes from the core run, so the row can fail.
+
+The model leaves some things out, and they are worth knowing when its EVM is
+read. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise floor is an estimate from .noise at the operating
+point with the LO silent, not the noise of the switching circuit. A
+first-order lag fits the edge between 10% and 90%, while the transistors show
+a slower tail after a long off (the settle bench's rise_long_off_ps); the
+model takes its rise after a 250 ps off. The core runs without mismatch, so
+the phase error is the systematic one (the bpsk bench adds mismatch). Each
+path is timed alone, and the model multiplies them, so the envelope dip of
+a BPSK flip right before an OOK fall is the model's own and not measured.
+
 Schematic parasitics
 --------------------
 

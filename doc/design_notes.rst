@@ -511,3 +511,16 @@ amplitude along the held +, against 0.78 with 100 pH, because the OOK rise
 at the slow corners got slower (96.7 ps at slow_hot). Every symbol is still
 decided right; the project's on-share row is pending with the OOK settling
 row that shares its cause.
+
+Link model: an OOK fall timed through a BPSK flip
+-------------------------------------------------
+
+The model bench's first core run played the link's own pattern before the
+OOK fall, a BPSK flip 25 ps ahead of it. The fall's first-order fit then read
+no delay at all (11.7 ps time constant, delay clipped at zero), because the
+envelope dip of the flip had started the fall before the OOK edge (model
+bench, tt, pa_core extracted, first cut). The model multiplies the two paths,
+so it adds that dip itself and counted it twice. The core run now times each
+path alone: the flips with OOK held on, and the fall from a + that has been
+held for 250 ps. The fall then reads 11.9 ps with a 24.4 ps delay (model
+bench, tt, pa_core extracted).
