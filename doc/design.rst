@@ -136,6 +136,9 @@ pd resets every register at once, so all enables fall together without a
 clock and pd_keep rises. The release passes a two-stage synchroniser, then a
 5-bit counter raises en_bias, en_drive and en_out two cycles apart and ready
 once the settle count has run out. pd_keep is the complement of en_bias.
+Each enable also waits for both synchroniser stages and for the enables ahead
+of it, so a power-up with pd low, which never clears the registers, still
+brings them up in order.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +159,7 @@ once the settle count has run out. pd_keep is the complement of en_bias.
      - 19
      - 38
 
-The sequencer synthesises to 39 sg13g2 cells. Its transistor netlist is
+The sequencer synthesises to 43 sg13g2 cells. Its transistor netlist is
 written from the Yosys netlist by flow/seq_spice.py, and the macro benches
 simulate those transistors.
 

@@ -511,3 +511,28 @@ amplitude along the held +, against 0.78 with 100 pH, because the OOK rise
 at the slow corners got slower (96.7 ps at slow_hot). Every symbol is still
 decided right; the project's on-share row is pending with the OOK settling
 row that shares its cause.
+
+Sequencer enables all at once after a power-up with pd low
+----------------------------------------------------------
+
+When the supplies come up with pd already low, no clear reaches the
+sequencer, and it starts from whatever state its flip-flops took. The count
+was held at zero only while sync_run was low, and each enable decoded the
+count on its own. From sync_first and sync_run high with a count of 29, for
+example, en_bias, en_drive, en_out and ready all rose on the first clock
+edge (seed 3 of the seq bench). From sync_first low and sync_run high the
+enables came up on the first edge and fell on the next, when sync_run took
+the low sync_first, before the sequence started over. 15 of the bench's 32
+seeds with pd low failed this way, and every seed with pd high passed.
+
+Each enable now waits for both synchroniser stages and for every enable ahead
+of it. The edges after a release are unchanged (3, 5, 7 and 19), every seed
+with pd low reaches the awake state by edge 19 with its enables in order, and
+the sequencer grew from 39 to 43 cells (setup slack 0.639 ns, hold slack
+0.092 ns, no routing violation in the routed flow).
+
+Note that the order is all the logic can promise without a clear. A state
+that looks like a running sequence (both synchroniser stages and en_bias,
+en_drive and en_out high, count 16) still raises ready on the first edge,
+before the blocks have settled. The settle time behind ready holds only when
+pd is high while the supplies come up and is then released.

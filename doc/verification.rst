@@ -133,7 +133,11 @@ point for DC states, and after the keepers have settled for power-down.
        output carrier power, the delivered input power and the vcc_pa power.
      - pae_peak_pct
    * - seq
-     - Self-checking Icarus testbench of the sequencer, with a reset test.
+     - Self-checking Icarus testbench of the sequencer: two wake-ups after a
+       reset, then 32 seeded random power-up states of every register, first
+       with pd high and released at a seeded point of the clock period, then
+       with pd low and no clear. With pd low the enables must rise in order
+       and reach the awake state by edge 19 and hold it for 120 edges.
      - check_failures, reset_unknowns
    * - flow
      - The sequencer through the PDK's OpenROAD flow, timed at its slow and

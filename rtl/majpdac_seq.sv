@@ -21,6 +21,7 @@ module majpdac_seq #(
 
     logic       sync_first;
     logic       sync_run;
+    logic       running;
     logic [4:0] count;
 
     // release synchroniser
@@ -34,18 +35,22 @@ module majpdac_seq #(
         end
     end
 
-    // Hold the count at zero until the release is through the synchroniser, so
-    // a random power-up state still starts the sequence from the beginning.
+    assign running = sync_first && sync_run;
+
+    // hold the count until the release is through
     always_ff @(posedge clk or posedge pd) begin
         if (pd)
             count <= '0;
-        else if (!sync_run)
+        else if (!running)
             count <= '0;
         else if (count < 5'(READY_AT))
             count <= count + 5'd1;
     end
 
-    // enables
+    // Each enable also waits for the ones ahead of it and for both synchroniser
+    // stages. With pd low at power-up no clear comes, and a register state such
+    // as sync_run high with a large count would otherwise raise every enable on
+    // the first edge.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             en_bias <= 1'b0;
@@ -53,10 +58,10 @@ module majpdac_seq #(
             en_out <= 1'b0;
             ready <= 1'b0;
         end else begin
-            en_bias <= sync_run && count >= 5'(BIAS_AT - 1);
-            en_drive <= sync_run && count >= 5'(DRIVE_AT - 1);
-            en_out <= sync_run && count >= 5'(OUT_AT - 1);
-            ready <= sync_run && count >= 5'(READY_AT - 1);
+            en_bias <= running && count >= 5'(BIAS_AT - 1);
+            en_drive <= running && en_bias && count >= 5'(DRIVE_AT - 1);
+            en_out <= running && en_drive && en_bias && count >= 5'(OUT_AT - 1);
+            ready <= running && en_out && en_drive && en_bias && count >= 5'(READY_AT - 1);
         end
     end
 

@@ -12,6 +12,8 @@ module majpdac_seq_tb;
     localparam int DRIVE_LIMIT = 10000;
     localparam int OUT_LIMIT = 14000;
     localparam int READY_LIMIT = 38000;
+    localparam int SEEDS = 32;
+    localparam int POWER_UP_EDGES = 120;
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
@@ -25,6 +27,8 @@ module majpdac_seq_tb;
     time release_time;
     time rise_time [4];
     int rise_edge [4];
+    logic [10:0] power_up_state;
+    int power_up_seed;
 
     majpdac_seq dut (
         .clk(clk),
@@ -120,26 +124,92 @@ module majpdac_seq_tb;
         check({en_bias, en_drive, en_out, pd_keep, ready} === 5'b00010, "asleep with clock");
     endtask
 
-    // Load a random state with pd low and check that the awake state is reached and held.
-    task automatic random_start(input int seed_value);
-        int seed = seed_value;
-        @(negedge clk);
+    // The first draw after seeding stays close to the seed and the low bits of
+    // consecutive draws repeat with a short period. We drop the first draw and
+    // take each register bit from the top bit of its own draw.
+    task automatic load_random_state(input int seed_value);
+        power_up_seed = seed_value;
+        void'($urandom(power_up_seed));
+        for (int bit_index = 0; bit_index < 11; bit_index++)
+            power_up_state[bit_index] = 1'($urandom(power_up_seed) >> 31);
+        {dut.sync_first, dut.sync_run, dut.count,
+         dut.en_bias, dut.en_drive, dut.en_out, dut.ready} = power_up_state;
+    endtask
+
+    function automatic string state_text();
+        return $sformatf({"sync_first %b sync_run %b count %0d ",
+                          "en_bias %b en_drive %b en_out %b ready %b"},
+                         power_up_state[10], power_up_state[9], power_up_state[8:4],
+                         power_up_state[3], power_up_state[2], power_up_state[1],
+                         power_up_state[0]);
+    endfunction
+
+    // An enable may rise only while every enable ahead of it is high on both sides of the edge.
+    function automatic int order_faults(input logic [3:0] previous, input logic [3:0] present);
+        int faults = 0;
+        for (int k = 1; k < 4; k++) begin
+            logic [3:0] ahead = 4'((1 << k) - 1);
+            if (present[k] && !previous[k]
+                    && ((previous & ahead) != ahead || (present & ahead) != ahead))
+                faults++;
+        end
+        return faults;
+    endfunction
+
+    // Supply up with pd high, then a release at a seeded offset into the clock period.
+    // The load is followed by a pd edge because the simulated clear acts on the
+    // edge only, where the flip-flops' clear acts on the level.
+    task automatic power_up_asleep(input int seed_value);
+        int offset;
+        clock_on = 1'b0;
+        pd = 1'b0;
+        #(2 * PERIOD);
+        load_random_state(seed_value);
+        offset = 50 + $urandom(power_up_seed) % (PERIOD - 100);
         #10;
-        dut.sync_first = 1'($random(seed));
-        dut.sync_run = 1'($random(seed));
-        dut.count = 5'($random(seed));
-        dut.en_bias = 1'($random(seed));
-        dut.en_drive = 1'($random(seed));
-        dut.en_out = 1'($random(seed));
-        dut.ready = 1'($random(seed));
-        repeat (READY_EDGE + 4) @(posedge clk);
-        #100;
-        check({en_bias, en_drive, en_out, pd_keep, ready} === 5'b11101,
-              $sformatf("awake from random state %0d", seed_value));
-        repeat (40) @(posedge clk);
-        #100;
-        check({en_bias, en_drive, en_out, pd_keep, ready} === 5'b11101,
-              $sformatf("stays awake from random state %0d", seed_value));
+        pd = 1'b1;
+        #50;
+        check({en_bias, en_drive, en_out, pd_keep, ready} === 5'b00010,
+              $sformatf("cleared from seed %0d", seed_value));
+        clock_on = 1'b1;
+        repeat (4) @(posedge clk);
+        $display("power-up with pd high, seed %0d, %s", seed_value, state_text());
+        wake(offset);
+    endtask
+
+    // Supply up with pd already low, so no clear ever reaches the registers.
+    task automatic power_up_awake(input int seed_value);
+        logic [3:0] previous, present;
+        int awake_edge = -1;
+        int faults = 0;
+        int drops = 0;
+        clock_on = 1'b0;
+        pd = 1'b0;
+        #(2 * PERIOD);
+        load_random_state(seed_value);
+        #10;
+        clock_on = 1'b1;
+        for (int edge_number = 1; edge_number <= POWER_UP_EDGES; edge_number++) begin
+            previous = {ready, en_out, en_drive, en_bias};
+            @(posedge clk);
+            #100;
+            present = {ready, en_out, en_drive, en_bias};
+            faults += order_faults(previous, present);
+            if ({en_bias, en_drive, en_out, pd_keep, ready} === 5'b11101) begin
+                if (awake_edge < 0)
+                    awake_edge = edge_number;
+            end else if (awake_edge >= 0) begin
+                drops++;
+            end
+        end
+        check(faults == 0, $sformatf("enables out of order from seed %0d", seed_value));
+        check(awake_edge > 0 && awake_edge <= READY_EDGE,
+              $sformatf("awake on edge %0d from seed %0d", awake_edge, seed_value));
+        check(drops == 0, $sformatf("awake state lost on %0d edges from seed %0d", drops,
+                                    seed_value));
+        $display({"power-up with pd low, seed %0d, %s: awake on edge %0d, ",
+                  "%0d rises out of order, %0d edges lost"},
+                 seed_value, state_text(), awake_edge, faults, drops);
     endtask
 
     initial begin
@@ -159,10 +229,9 @@ module majpdac_seq_tb;
         wake(PERIOD - 50);
         sleep_without_clock();
 
-        // random power-up states with pd low
-        pd = 1'b0;
-        repeat (2) @(posedge clk);
-        for (int seed = 1; seed <= 8; seed++) random_start(seed);
+        // random power-up states
+        for (int seed = 1; seed <= SEEDS; seed++) power_up_asleep(seed);
+        for (int seed = 1; seed <= SEEDS; seed++) power_up_awake(seed);
 
         pd = 1'b1;
         #50;
@@ -174,7 +243,7 @@ module majpdac_seq_tb;
     end
 
     initial begin
-        #(2_000_000);
+        #(40_000_000);
         $fatal(1, "testbench timed out");
     end
 
