@@ -473,6 +473,12 @@ continuation line of the lower emitter trunk, so the inner ballast resistor
 of each half has no strap to the emitters. lvs refuses the patched layout in
 the faults check.
 
+The planted logic fault (tests/faults/seq_count_wraps.patch) lets the
+sequencer's count saturate through != instead of <. After a clear nothing
+changes, but a count that powers up above 17 with pd low wraps through zero
+and drops en_drive, en_out and ready once more. Only the seq bench's power-up
+cases with pd low catch it (four failed checks in a scratch copy).
+
 Status
 ------
 
@@ -503,7 +509,8 @@ Not run
 The crossed corners ran once on commit afe1eb2 on the schematic and were not
 run again with the extracted stage. psat-long ran on the schematic only. The
 link model and its bench are not built, and of the planted faults the
-ptat_ref delta-VBE resistor slip (caught by the startup row at every corner)
-and the pa_core ballast strap (caught by lvs) are built; the model and logic
-faults and a second circuit fault are not. The burst plot (doc/burst_tt.png)
+ptat_ref delta-VBE resistor slip (caught by the startup row at every corner),
+the pa_core ballast strap (caught by lvs) and the sequencer count slip
+(caught by the seq bench) are built; the model fault and a second circuit
+fault are not. The burst plot (doc/burst_tt.png)
 is from the schematic run of commit 28243ea.
