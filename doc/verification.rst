@@ -94,11 +94,13 @@ point for DC states, and after the keepers have settled for power-down.
      - pd released at 2 ns, no LO, 200 ns, +Psat data. Each block's supply
        current is compared with its mean over 170 to 200 ns. The wake time
        is the last time any of them lies more than 2% off, from the 50% point
-       of pd. A second run of 60 ns holds OOK off and prints the peak vcc_pa
-       current after the release against its idle value at 50 to 60 ns and
-       against the OOK-on current of the first run.
-     - wake_ns, each supply's current and settling time, vdig_ma,
-       pa_off_peak_ma, pa_off_idle_ma, pa_off_peak_to_on
+       of pd. ready_ns is ready's first rise through half of vdig after that
+       point, and ready_margin_ns is ready_ns minus wake_ns. A second run of
+       60 ns holds OOK off and prints the peak vcc_pa current after the
+       release against its idle value at 50 to 60 ns and against the OOK-on
+       current of the first run.
+     - wake_ns, ready_ns, ready_margin_ns, each supply's current and settling
+       time, vdig_ma, pa_off_peak_ma, pa_off_idle_ma, pa_off_peak_to_on
    * - pdcur
      - pd held, clock stopped, both data pairs holding a symbol at valid CML
        levels, at 85 C. Sum of every supply's mean current over 30 to 50 ns.
@@ -144,10 +146,10 @@ point for DC states, and after the keepers have settled for power-down.
        fast corners with a 5% derate.
      - setup_slack_ns, hold_slack_ns, route_violations
 
-The project adds three rows of its own to the locked ones: bpsk_settle
+The project adds four rows of its own to the locked ones: bpsk_settle
 (settle.bpsk_settle_ps at most 50 ps), burst_on_share (burst.on_share_min at
-least 0.7) and burst_off_share (burst.off_share_max at most 0.1), at every
-corner.
+least 0.7), burst_off_share (burst.off_share_max at most 0.1) and
+ready_after_settle (wake.ready_margin_ns at least 0 ns), at every corner.
 
 The measurements have their own tests in tests/test_measure.py, each with a
 signal of known answer, worst-case picks in both orders and a garbled or

@@ -203,6 +203,11 @@ def wake_figures(folder, vdd):
         figures[f"{name}_settle_ns"] = times[name] * 1e9
     figures["vdig_ma"] = -power.mean_over(time, column(data, "i(vvdig)"), *WAKE_FINAL) * 1e3
 
+    # ready against the slowest block
+    delay = wake.ready_delay(time, column(data, "v(ready)"), release, 0.5 * vdig())
+    figures["ready_ns"] = delay * 1e9
+    figures["ready_margin_ns"] = figures["ready_ns"] - figures["wake_ns"]
+
     # OOK held off: the stack must not draw more than its on current while its loop comes up
     off = table(folder, "wake_off")
     off_time = column(off, "time")

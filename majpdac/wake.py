@@ -3,7 +3,7 @@
 import numpy as np
 
 from .power import mean_over
-from .waveform import WaveformError
+from .waveform import WaveformError, crossing
 
 TOLERANCE = 0.02
 
@@ -38,3 +38,8 @@ def peak_against_idle(time, current, release, final_start, final_stop):
         raise WaveformError("no samples after the release")
     idle = mean_over(time, current, final_start, final_stop)
     return float(np.max(current[after])), idle
+
+
+def ready_delay(time, ready, release, threshold):
+    """Time from the release to ready's first rise through threshold."""
+    return crossing(time, ready, threshold, rising=True, after=release) - release

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from majpdac import demod, phase, power, settle, wake
+from majpdac import benches, demod, phase, power, settle, wake
 from majpdac.envelope import fundamental, sliding
 from majpdac.netlist import hbts
 from majpdac.waveform import WaveformError, crossing, read_table
@@ -256,6 +256,60 @@ def test_wake_refuses_a_dead_block():
     time = np.arange(0, 200e-9, 0.1e-9)
     with pytest.raises(WaveformError):
         wake.wake_time(time, {"a": np.zeros_like(time)}, 2e-9, 170e-9, 200e-9)
+
+
+def test_ready_delay_takes_the_rise_not_the_fall():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    # high through the release, low from 5 ns, up again at 40 ns
+    ready = np.interp(time, [0, 5e-9, 5.2e-9, 40e-9, 40.2e-9], [1.2, 1.2, 0.0, 0.0, 1.2])
+    assert wake.ready_delay(time, ready, 2e-9, 0.6) == pytest.approx(38.1e-9, abs=0.02e-9)
+
+
+def test_ready_delay_refuses_a_missing_rise():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    falling = np.interp(time, [0, 5e-9, 5.2e-9], [1.2, 1.2, 0.0])
+    for ready in (np.zeros_like(time), np.full_like(time, 1.2), falling):
+        with pytest.raises(WaveformError):
+            wake.ready_delay(time, ready, 2e-9, 0.6)
+    # a rise before the release does not count
+    early = np.interp(time, [0, 1e-9, 1.2e-9], [0.0, 0.0, 1.2])
+    with pytest.raises(WaveformError):
+        wake.ready_delay(time, early, 2e-9, 0.6)
+
+
+def write_wake_tables(folder, with_ready=True):
+    time = np.arange(0, 200e-9, 0.1e-9)
+    pd = np.interp(time, [0, 2e-9, 2.2e-9], [1.2, 1.2, 0.0])
+    columns = {"time": time, "v(pd)": pd}
+    if with_ready:
+        columns["v(ready)"] = np.interp(time, [0, 37e-9, 37.2e-9], [0.0, 0.0, 1.2])
+    # vcc_bias is the slowest block, settled from 30 ns
+    for name, settled in zip(benches.BLOCK_SUPPLIES, (10e-9, 12e-9, 14e-9, 16e-9, 30e-9)):
+        columns[f"i(v{name})"] = -np.where(time < settled, 0.2e-3, 2e-3)
+    columns["i(vvdig)"] = np.full_like(time, -0.1e-3)
+    np.savetxt(folder / "wake.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    off_time = np.arange(0, 60e-9, 0.1e-9)
+    off = np.column_stack([off_time, np.interp(off_time, [0, 2e-9, 2.2e-9], [1.2, 1.2, 0.0]),
+                           np.full_like(off_time, -1e-3)])
+    np.savetxt(folder / "wake_off.txt", off, header="time v(pd) i(vvcc_pa)", comments="")
+
+
+def test_wake_figures_ready_margin(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
+    write_wake_tables(tmp_path)
+    figures = benches.wake_figures(tmp_path, 3.0)
+    # release at 2.1 ns, last sample outside the band at 29.9 ns, ready through 0.6 V at 37.1 ns
+    assert figures["wake_ns"] == pytest.approx(27.8, abs=0.05)
+    assert figures["ready_ns"] == pytest.approx(35.0, abs=0.05)
+    assert figures["ready_margin_ns"] == pytest.approx(7.2, abs=0.05)
+
+
+def test_wake_figures_refuse_a_record_without_ready(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
+    write_wake_tables(tmp_path, with_ready=False)
+    with pytest.raises(WaveformError):
+        benches.wake_figures(tmp_path, 3.0)
 
 
 def test_crossing_direction():
