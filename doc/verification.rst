@@ -94,11 +94,13 @@ point for DC states, and after the keepers have settled for power-down.
      - pd released at 2 ns, no LO, 200 ns, +Psat data. Each block's supply
        current is compared with its mean over 170 to 200 ns. The wake time
        is the last time any of them lies more than 2% off, from the 50% point
-       of pd. A second run of 60 ns holds OOK off and prints the peak vcc_pa
-       current after the release against its idle value at 50 to 60 ns and
-       against the OOK-on current of the first run.
-     - wake_ns, each supply's current and settling time, vdig_ma,
-       pa_off_peak_ma, pa_off_idle_ma, pa_off_peak_to_on
+       of pd. ready_ns is ready's first rise through half of vdig after that
+       point, and ready_margin_ns is ready_ns minus wake_ns. A second run of
+       60 ns holds OOK off and prints the peak vcc_pa current after the
+       release against its idle value at 50 to 60 ns and against the OOK-on
+       current of the first run.
+     - wake_ns, ready_ns, ready_margin_ns, each supply's current and settling
+       time, vdig_ma, pa_off_peak_ma, pa_off_idle_ma, pa_off_peak_to_on
    * - pdcur
      - pd held, clock stopped, both data pairs holding a symbol at valid CML
        levels, at 85 C. Sum of every supply's mean current over 30 to 50 ns.
@@ -133,17 +135,21 @@ point for DC states, and after the keepers have settled for power-down.
        output carrier power, the delivered input power and the vcc_pa power.
      - pae_peak_pct
    * - seq
-     - Self-checking Icarus testbench of the sequencer, with a reset test.
+     - Self-checking Icarus testbench of the sequencer: two wake-ups after a
+       reset, then 32 seeded random power-up states of every register, first
+       with pd high and released at a seeded point of the clock period, then
+       with pd low and no clear. With pd low the enables must rise in order
+       and reach the awake state by edge 19 and hold it for 120 edges.
      - check_failures, reset_unknowns
    * - flow
      - The sequencer through the PDK's OpenROAD flow, timed at its slow and
        fast corners with a 5% derate.
      - setup_slack_ns, hold_slack_ns, route_violations
 
-The project adds three rows of its own to the locked ones: bpsk_settle
+The project adds four rows of its own to the locked ones: bpsk_settle
 (settle.bpsk_settle_ps at most 50 ps), burst_on_share (burst.on_share_min at
-least 0.7) and burst_off_share (burst.off_share_max at most 0.1), at every
-corner.
+least 0.7), burst_off_share (burst.off_share_max at most 0.1) and
+ready_after_settle (wake.ready_margin_ns at least 0 ns), at every corner.
 
 The measurements have their own tests in tests/test_measure.py, each with a
 signal of known answer, worst-case picks in both orders and a garbled or
@@ -469,6 +475,12 @@ continuation line of the lower emitter trunk, so the inner ballast resistor
 of each half has no strap to the emitters. lvs refuses the patched layout in
 the faults check.
 
+The planted logic fault (tests/faults/seq_count_wraps.patch) lets the
+sequencer's count saturate through != instead of <. After a clear nothing
+changes, but a count that powers up above 17 with pd low wraps through zero
+and drops en_drive, en_out and ready once more. Only the seq bench's power-up
+cases with pd low catch it (four failed checks in a scratch copy).
+
 Status
 ------
 
@@ -499,7 +511,8 @@ Not run
 The crossed corners ran once on commit afe1eb2 on the schematic and were not
 run again with the extracted stage. psat-long ran on the schematic only. The
 link model and its bench are not built, and of the planted faults the
-ptat_ref delta-VBE resistor slip (caught by the startup row at every corner)
-and the pa_core ballast strap (caught by lvs) are built; the model and logic
-faults and a second circuit fault are not. The burst plot (doc/burst_tt.png)
+ptat_ref delta-VBE resistor slip (caught by the startup row at every corner),
+the pa_core ballast strap (caught by lvs) and the sequencer count slip
+(caught by the seq bench) are built; the model fault and a second circuit
+fault are not. The burst plot (doc/burst_tt.png)
 is from the schematic run of commit 28243ea.
