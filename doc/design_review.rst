@@ -85,8 +85,10 @@ First review
        en_out, and ready rose before every current had settled.
      - Enables at 6, 10 and 14 ns, ready after the settle count, emitter
        ballast, and no LO in the wake bench.
-     - wake bench at every corner (row wake); startup bench at slow_cold
-       (row startup); sequencer bench checks the order and ready
+     - wake bench at every corner (row wake, and the project row
+       ready_after_settle: ready rises after every block's current is within
+       2%); startup bench at slow_cold (row startup); sequencer bench checks
+       the order and ready, also from random power-up states
    * - DR-9
      - moderate
      - The CPU budget missed the ook frequencies, the model's own transistor
@@ -138,7 +140,8 @@ Second review
      - The psat row would be met on the schematic output stage although the
        specification binds it with the output stage extracted.
      - The psat bench runs with the extracted pa_core once it is drawn.
-     - not built yet; listed in signoff/pending
+     - psat bench on the extracted pa_core at every corner (row psat); pa_core
+       has its layout key in signoff/majpdac.toml
    * - R2-5
      - serious
      - In power-down the modulator quad pulls up a shared keeper string and
@@ -152,7 +155,10 @@ Second review
      - The model computes Psat from separate block runs (driver output
        power, pa_core compression and transformer losses) and never from a
        core run.
-     - not built yet; listed in signoff/pending
+     - model bench at every corner (row model_psat): pa_core's compression
+       run, the driver into pa_core's input impedance and an ac run of the
+       output transformer give the model's Psat, and the bench's own core
+       run gives the transistors' Psat it is compared with
 
 Review of the first cut
 -----------------------
@@ -267,12 +273,11 @@ built circuit, or of a bench that hid one.
      - moderate
      - Every leaf schematic was a grid of device symbols joined by labels,
        so its topology could not be read.
-     - Partly. The keeper, ptat_ref and pa_core are redrawn as wired
-       diagrams (supplies on rails at the top and bottom; in pa_core the two
-       halves mirrored about the stack pair, inputs on the left, outputs on
-       the right). netgen matched pa_core's new netlist to its label grid's
-       ("Circuits match uniquely"), and every device line is the same after
-       sorting; ptat_ref's netlist is byte for byte the old one. Driver,
-       lo_amp, bpsk_mod, data_buf and level_shift are still label grids.
-     - netgen comparison of the two pa_core netlists, run once outside CI; the rest
-       listed in signoff/pending (schematic_drawings)
+     - Every leaf block is redrawn as a wired diagram: supplies on rails at
+       the top and bottom, signal from left to right, differential halves
+       mirrored, labels only for ports and long runs. netgen matched each
+       new netlist to its label grid's ("Circuits match uniquely") and the
+       device lines are the same after sorting.
+     - netgen comparisons of the old and new netlists of every block, run
+       once outside CI (pa_core, driver, lo_amp, bpsk_mod, data_buf,
+       level_shift; ptat_ref's netlist is byte for byte the old one)

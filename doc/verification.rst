@@ -134,6 +134,16 @@ point for DC states, and after the keepers have settled for power-down.
      - pa_core alone, driven through xfmr_drv at seven levels, PAE from the
        output carrier power, the delivered input power and the vcc_pa power.
      - pae_peak_pct
+   * - model
+     - Python command. Six runs at the corner: the output transformer alone
+       (ac), one rppd resistor's .noise against 4kTR, .noise of the awake
+       core, pa_core driven through xfmr_drv at eight carrier levels, the
+       driver chain into pa_core's input impedance (twice), and the whole
+       core (+ held, BPSK flips to - and back, OOK off and on after 250 ps).
+       The link model (doc/design.rst, Link model) is built from these, and a
+       127-symbol PRBS-7 burst runs through it at 10 and 20 Gbaud.
+     - psat_model_dbm, psat_transistor_dbm, psat_error_db, symbol_errors,
+       evm_10g_pct, evm_20g_pct, and every block figure of the model
    * - seq
      - Self-checking Icarus testbench of the sequencer: two wake-ups after a
        reset, then 32 seeded random power-up states of every register, first
@@ -145,6 +155,12 @@ point for DC states, and after the keepers have settled for power-down.
      - The sequencer through the PDK's OpenROAD flow, timed at its slow and
        fast corners with a 5% derate.
      - setup_slack_ns, hold_slack_ns, route_violations
+
+The model bench's tests (tests/test_link.py, tests/test_model.py) give the
+model known answers: an ideal link has no error, a phase error or an
+amplitude imbalance alone gives its EVM to 0.1%, each figure moves the EVM
+its own way, a skew between the paths costs EVM while a common delay does
+not, and a missing or garbled figure fails.
 
 The project adds four rows of its own to the locked ones: bpsk_settle
 (settle.bpsk_settle_ps at most 50 ps), burst_on_share (burst.on_share_min at
@@ -474,6 +490,18 @@ The planted layout fault (tests/faults/ballast_strap_off.patch) loses the
 continuation line of the lower emitter trunk, so the inner ballast resistor
 of each half has no strap to the emitters. lvs refuses the patched layout in
 the faults check.
+
+The planted model fault (tests/faults/quad_emitter_slip.patch) labels the
+emitter of bpsk_mod's quad transistor Q6 onto the other pair's tail node,
+so the minus state comes out near the phase of plus. In the model bench at
+tt on a patched copy of commit 42918fc (pa_core extracted) the phase error
+read 159 degrees and 48 of the 127 symbols were decided wrongly, while the
+model's Psat stayed within 0.07 dB of the transistors'. A slip that
+cross-wires both collectors of one quad pair was tried first, in the model
+bench's core run at tt on an edited netlist, and left out. It cut the
+carrier by 21 dB in both states, which stayed opposite (0.6 degrees of
+phase error). The model's figures are relative to the held +, so it would
+decide every symbol right, and only the psat row would catch that slip.
 
 The planted logic fault (tests/faults/seq_count_wraps.patch) lets the
 sequencer's count saturate through != instead of <. After a clear nothing
