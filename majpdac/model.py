@@ -11,8 +11,8 @@ from . import link, phase
 from .demod import steady
 from .envelope import fundamental, sliding
 from .power import carrier_power, dbm
-from .stress import cml, run_deck, spiceinit, supplies
-from .waveform import WaveformError, column, read_table
+from .stress import cml, run_deck, simulate, spiceinit, supplies
+from .waveform import WaveformError, column
 
 ROOT = Path(__file__).resolve().parents[1]
 LOAD_OHMS = 50.0
@@ -90,10 +90,9 @@ def bias(used):
     return lines
 
 
-def lo_source(stop=None):
-    amplitude = "0.6325"
-    wave = f"sin(0 {amplitude} {frequency():.6g})"
-    return [f"vlo lo_s 0 dc 0 {wave}", "rlo lo_s lo_in 50"]
+def lo_source():
+    """0 dBm available through 50 ohm."""
+    return [f"vlo lo_s 0 dc 0 sin(0 0.6325 {frequency():.6g})", "rlo lo_s lo_in 50"]
 
 
 def stage_deck(header_file, netlist):
@@ -363,11 +362,6 @@ def core_figures(table, carrier):
             "on_off_db": 20 * math.log10(abs(plus) / abs(floor)),
             "tau_rise": tau_rise, "tau_fall": tau_fall, "tau_bpsk": tau_bpsk,
             "delay_rise": delay_rise, "delay_fall": delay_fall, "delay_bpsk": delay_bpsk}
-
-
-def simulate(folder, name, text):
-    run_deck(folder, name, text)
-    return read_table(folder / f"{name}.txt")
 
 
 def run(folder, header_file, netlist):
