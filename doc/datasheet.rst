@@ -1,22 +1,139 @@
 majpdac datasheet
 =================
 
-majpdac is a 3-state power-DAC transmitter cell on IHP SG13G2 for E-band
-backhaul. It takes an 84 GHz LO at 0 dBm and gives +Psat, 0 or -Psat into a
-50 ohm differential load at 10 Gbaud, set by BPSK and OOK data, with a
-power-down pin and a sequenced wake-up. The output stage pa_core is drawn,
-and every figure below is simulated with its extracted layout and the other
-blocks' schematics. The drawn core of pa_core is 58230 um2 (its bounding box,
-pa_core.area_um2); the other blocks are not drawn yet, so the area of the
-whole macro is not known.
+majpdac is a 3-state power-DAC transmitter macro for E-band backhaul on IHP
+SG13G2. It takes an 84 GHz LO at 0 dBm and drives a 50 ohm differential load
+with +Psat, 0 or -Psat, one state a symbol at 10 Gbaud, chosen by a BPSK and
+an OOK data pair. A power-down pin turns everything off, and a 500 MHz
+sequencer wakes the blocks in order and raises ready once they have settled.
 
-.. image:: pa_core_layout.png
-   :width: 600
+The LO is amplified by lo_amp, split by a lumped balun and commutated by the
+BPSK data in a Gilbert cell (bpsk_mod). A differential cascode (driver)
+saturates the output stage (pa_core), a two-high npn13G2 stack per side whose
+OOK input cuts the bias of both stacked devices, so an off symbol draws no
+output current. The transformers and the balun are lumped models with a Q of
+12 and are not part of the drawn macro.
 
-The plot is pa_core as layout/pa_core.tcl draws it (make layout-png): the two
-stack halves mirrored about the axis at the top, the OOK switch below them,
-the bias section at the lower left and the enable logic with the keeper
-reservoir at the lower right.
+::
+
+   lo_in ─▶ lo_amp ─▶ balun ─▶ bpsk_mod ─▶ xfmr_mod ─▶ driver ─▶ xfmr_drv ─▶ pa_core ─▶ xfmr_out ─▶ out_p, out_n
+                                  ▲                                            ▲
+   bpsk_p, bpsk_n ─▶ data_buf ────┘              ook_p, ook_n ─▶ data_buf ─────┘
+   clk, pd ─▶ majpdac_seq ─▶ level shifters ─▶ en_bias, en_drive, en_out, pd_keep ─▶ every block
+                             ready ◀─┘          ptat_ref: bias of every block   keepers: stack nodes in power-down
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - lo_in
+     - input
+     - RF, 50 ohm, single-ended
+     - LO, 81 to 86 GHz, 0 dBm
+   * - out_p, out_n
+     - output
+     - RF, 50 ohm differential
+     - +Psat, 0 or -Psat
+   * - bpsk_p, bpsk_n
+     - input
+     - CML, 100 ohm differential, 0 and -400 mV per side from vcc_mod
+     - 0 selects +, 1 selects -
+   * - ook_p, ook_n
+     - input
+     - CML as bpsk
+     - 1 turns the output on, 0 gives the 0 state
+   * - clk
+     - input
+     - CMOS, vdig
+     - 500 MHz sequencer clock; may stop in power-down
+   * - pd
+     - input
+     - CMOS, vdig
+     - power-down, high to sleep, acts without the clock
+   * - ready
+     - output
+     - CMOS, vdig
+     - high once every block's bias has settled
+   * - vcc_lo, vcc_mod, vcc_drv, vcc_pa, vcc_bias
+     - supply
+     - 2.85 to 3.15 V
+     - one pin per block, each within the range on its own
+   * - vdig
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level shifters
+   * - vss
+     - ground
+     -
+     -
+
+The three states are coded on the two data pairs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - OOK
+     - BPSK
+   * - +Psat
+     - 1
+     - 0
+   * - -Psat
+     - 1
+     - 1
+   * - 0
+     - 0
+     - either
+
+Timing
+------
+
+Both data pairs run at the symbol rate, but BPSK must change 25 ps ahead of
+OOK at the pins. A BPSK flip travels through the modulator, the driver and
+both interstage transformers, while OOK acts on the output stage directly, so
+the lead lines the two up at the output. Every bench launches its data this
+way. A receiver should decide late in each 100 ps symbol, where the
+envelope has settled: the transistor burst decides over 50% to 95% of each
+slot.
+
+Power-down and wake-up follow the sequencer. pd high clears every enable at
+once, without the clock, and switches the keepers onto the stack nodes. When
+pd falls, its release passes a two-stage synchroniser and a counter raises
+the enables in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edge after pd falls
+     - At 500 MHz
+   * - en_bias, keepers released
+     - 3
+     - 6 ns
+   * - en_drive (LO amplifier, modulator, receivers, driver)
+     - 5
+     - 10 ns
+   * - en_out (output stage)
+     - 7
+     - 14 ns
+   * - ready
+     - 19
+     - 38 ns
+
+Apply the LO and data once ready is high. The wake bench shows every block's
+current within 2% of its final value before ready rises, at every corner
+(row ready_after_settle). pd must be high while the supplies come up and be
+released afterwards. With pd low at power-up the sequencer still brings the
+enables up in order from any register state, but it cannot tell a state that
+looks like a finished sequence from a real one, so ready can then rise before
+the blocks have settled. During the supply ramp ready is not defined until
+vdig is up and pd has cleared the registers.
 
 Operating conditions
 --------------------
@@ -33,142 +150,52 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - LO
-     - 84 GHz, 0 dBm, 50 ohm
+     - 81 to 86 GHz, 0 dBm available from 50 ohm
    * - Data
-     - CML, 400 mV per side below vcc_mod, 10 Gbaud, BPSK 25 ps ahead of OOK
+     - CML as above, 10 Gbaud, through 50 ohm a side with 8 ps edges
    * - Clock
-     - 500 MHz, vdig levels
+     - 500 MHz at vdig levels
+   * - Load
+     - 50 ohm differential
 
 Performance
 -----------
 
-Each figure is from the CI run of make check on commit a259cfa, with pa_core
-extracted from its layout and the other blocks as schematics, and names its
-bench. The worst column is the worst at the four locked corners: tt (3.0 V,
-27 C), slow_cold (ss, 2.85 V, -40 C), slow_hot (ss, 2.85 V, 85 C) and
-fast_cold (ff, 3.15 V, -40 C); the stress and pa_drive benches run them at
-3.15 V, and pa_drive's figures are from the CI run of signoff/pa_core.toml on
-commit 7b5318f (2.77 V at fast_cold after xfmr_drv was retuned, in a run of
-that corner alone). Figures at the crossed corners are in the verification
-record and were taken on the schematic.
+RUN_TEXT
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 12 14 22 10 12
 
    * - Figure
      - Limit
      - tt
      - Worst over the corners
      - Bench
-   * - Burst symbols wrong, 10 Gbaud
-     - 0
-     - 0
-     - 0 at every corner
-     - burst
-   * - Worst + or - burst symbol along the held + (project row)
-     - at least 0.7
-     - 0.707
-     - 0.579 (slow_hot), not met
-     - burst
-   * - Largest 0 burst symbol (project row)
-     - at most 0.1
-     - 0.015
-     - 0.017 (slow_hot)
-     - burst
-   * - Psat at 84 GHz, output stage extracted
-     - at least 5 dBm
-     - 13.11 dBm
-     - 8.66 dBm (slow_cold)
-     - psat
-   * - DC power at Psat
-     - at most 350 mW
-     - 338.3 mW
-     - judged at tt only
-     - psat
-   * - OOK on/off, 81 to 86 GHz
-     - at least 20 dB
-     - 39.4 dB at 84 GHz
-     - 32.6 dB (fast_cold, 86 GHz)
-     - ook
-   * - BPSK phase error, six mismatch samples
-     - at most 15 deg
-     - 0.92 deg
-     - 6.37 deg (fast_cold, sample 4)
-     - bpsk
-   * - OOK envelope settling
-     - at most 50 ps
-     - 59.5 ps
-     - 96.7 ps (slow_hot), not met
-     - settle
-   * - BPSK flip settling within 10 deg (project row)
-     - at most 50 ps
-     - 69.4 ps
-     - 79.1 ps (fast_cold), not met
-     - settle
-   * - Wake-up to 2%
-     - at most 40 ns
-     - 28.5 ns
-     - 32.0 ns (slow_hot)
-     - wake
-   * - Peak vcc_pa current at wake-up with OOK off, against the on current
-     - none
-     - 0.59
-     - 0.79 (slow_cold)
-     - wake
-   * - Power-down current at 85 C
-     - at most 2 uA
-     - 0.65 uA
-     - 1.18 uA (fast_cold)
-     - pdcur
-   * - DC collector-emitter voltage at 3.15 V
-     - at most 1.6 V
-     - 1.648 V
-     - 1.655 V (slow_cold), not met
-     - stress
-   * - Peak collector-emitter voltage at 3.15 V
-     - at most 3.2 V
-     - 2.94 V
-     - 3.07 V (fast_cold)
-     - stress
-   * - pa_core alone, peak collector-emitter voltage at 3.15 V
-     - at most 3.2 V
-     - 2.67 V
-     - 2.83 V (fast_cold)
-     - pa_drive
-   * - LO amplifier mu-factor, 1 to 300 GHz
-     - at least 1
-     - 1.41
-     - 1.33 (fast_cold)
-     - stab
-   * - Least bias-loop phase margin
-     - at least 45 deg
-     - 65.9 deg
-     - 56.6 deg (fast_cold)
-     - loops
-   * - Reference current after a slow ramp
-     - at least 5 uA
-     - 20.0 uA
-     - 14.2 uA (slow_cold)
-     - startup
-   * - Output-stage peak PAE (stretch)
-     - at least 10%
-     - 10.7%
-     - 9.3% (slow_hot)
-     - pae
-   * - Sequencer testbench failures, unknowns after reset
-     - 0, 0
-     - 0, 0
-     - runs once
-     - seq
-   * - Sequencer setup and hold slack, 5% derate
-     - at least 0 ns
-     - 0.70 ns, 0.071 ns
-     - flow's slow and fast corners
-     - flow
+     - Source
+PERFORMANCE_ROWS
 
-.. image:: burst_tt.png
+Area
+----
 
-The plot shows the one-cycle envelope and the phase of the output during the
-ten-symbol burst (burst, tt, schematic, commit 28243ea; drawn by make burst
-through majpdac.plot). The symbols are decided late in each
-100 ps slot, where the envelope has settled.
+pa_core, the output stage with its bias and OOK switch, is drawn in Magic
+and takes 58230 um2 (its bounding box, pa_core.area_um2). The other blocks
+are not drawn, so the area of the whole macro is not known yet.
+
+.. image:: pa_core_layout.png
+   :width: 600
+
+The plot is pa_core as layout/pa_core.tcl draws it (make layout-png): the two
+stack halves mirrored about the axis at the top, the OOK switch below them,
+the bias section at the lower left and the enable logic with the keeper
+reservoir at the lower right.
+
+Curves
+------
+
+PLOTS
+
+Not measured
+------------
+
+NOT_MEASURED

@@ -437,7 +437,7 @@ def main():
     try:
         figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         (folder / "figures.txt").write_text(
-            "".join(f"{name} = {value!r}\n" for name, value in figures.items()))
+            "".join(f"{name} = {float(value)!r}\n" for name, value in figures.items()))
         shown = report(figures)
     except (WaveformError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
