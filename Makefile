@@ -9,7 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist seq seq-bench flow layout extracted layout-png burst check test crossed psat-long clean
+.PHONY: all deps netlist seq seq-bench flow layout extracted layout-png burst check test crossed psat-long \
+  plots psat-frequency psat-frequency-plot evm-rate constellation ook-frequency ook-frequency-plot \
+  wake-currents wake-currents-plot clean
 
 all: deps netlist seq layout extracted
 
@@ -119,6 +121,56 @@ crossed: all
 psat-long: all
 	signoff sim signoff/majpdac.toml psat --corner tt,slow_cold,slow_hot,fast_cold \
 	  --at lo_ns=26 --out build/signoff/psat_long
+
+# Datasheet plots. Each simulating target runs its benches into its own folder
+# under build/signoff and then calls its -plot target, which redraws from that
+# folder alone. evm-rate and constellation simulate nothing.
+PSAT_CORNERS := tt,slow_cold
+OOK_CORNERS := tt,slow_cold,slow_hot,fast_cold
+
+plots: psat-frequency ook-frequency wake-currents layout-png
+	$(MAKE) --no-print-directory evm-rate constellation
+
+# model bench at six LO frequencies into build/signoff/model_frequency; slow_cold has the least Psat
+psat-frequency: all
+	signoff sim signoff/majpdac.toml model --corner $(PSAT_CORNERS) \
+	  --at flo=81e9,82e9,83e9,84e9,85e9,86e9 --out build/signoff/model_frequency
+	$(MAKE) --no-print-directory psat-frequency-plot
+
+# reads build/signoff/model_frequency, prints its Psat table
+psat-frequency-plot: deps
+	$(PYTHON) -m majpdac.figures psat-frequency build/signoff/model_frequency \
+	  doc/psat_frequency.png --corners $(PSAT_CORNERS)
+
+# record from the 84 GHz runs in build/signoff/model_frequency: link model EVM against symbol rate
+evm-rate: deps
+	$(PYTHON) -m majpdac.figures evm-rate build/signoff/model_frequency doc/evm_rate.png \
+	  --corners $(PSAT_CORNERS)
+
+# reads build/signoff/model_frequency (tt, 84 GHz) and build/signoff/majpdac.sim.burst (make burst)
+constellation: deps
+	$(PYTHON) -m majpdac.figures constellation build/signoff/model_frequency \
+	  build/signoff/majpdac.sim.burst doc/constellation.png --corner tt
+
+# ook bench at 81, 84 and 86 GHz into build/signoff/ook_frequency
+ook-frequency: all
+	signoff sim signoff/majpdac.toml ook --corner $(OOK_CORNERS) --out build/signoff/ook_frequency
+	$(MAKE) --no-print-directory ook-frequency-plot
+
+# reads build/signoff/ook_frequency/spec/values.csv
+ook-frequency-plot: deps
+	$(PYTHON) -m majpdac.figures ook-frequency build/signoff/ook_frequency doc/ook_frequency.png \
+	  --corners $(OOK_CORNERS)
+
+# wake bench at tt into build/signoff/wake_currents
+wake-currents: all
+	signoff sim signoff/majpdac.toml wake --corner tt --out build/signoff/wake_currents
+	$(MAKE) --no-print-directory wake-currents-plot
+
+# reads build/signoff/wake_currents/spec/wake/tt/wake.txt
+wake-currents-plot: deps
+	$(PYTHON) -m majpdac.figures wake-currents build/signoff/wake_currents doc/wake_currents.png \
+	  --corner tt
 
 clean:
 	rm -rf build

@@ -291,8 +291,13 @@ def read_pairs(path, names):
     for line in path.read_text().splitlines():
         if "=" in line:
             name, _, text = line.partition("=")
+            text = text.strip()
+            # Unwrap np.float64(...), which model runs wrote before their figures
+            # were cast to float.
+            if text.startswith("np.float64(") and text.endswith(")"):
+                text = text[len("np.float64("):-1]
             try:
-                values[name.strip()] = float(text.strip())
+                values[name.strip()] = float(text)
             except ValueError:
                 raise WaveformError(f"{path}: {line.strip()!r} is not a number") from None
     for name in names:
@@ -443,7 +448,7 @@ def main():
     try:
         figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         (folder / "figures.txt").write_text(
-            "".join(f"{name} = {value!r}\n" for name, value in figures.items()))
+            "".join(f"{name} = {float(value)!r}\n" for name, value in figures.items()))
         shown = report(figures)
     except (WaveformError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

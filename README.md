@@ -63,6 +63,7 @@ pass in `signoff run signoff/pa_core.toml`.
     make burst      # the ten-symbol burst at tt, demodulated, with doc/burst_tt.png
     make check      # tests, then signoff on every configuration, then signoff/pending
     make layout-png # doc/pa_core_layout.png from the GDS that make builds
+    make plots      # the datasheet's plots in doc/, each from a run of its own under build/signoff
 
 `make check` is what CI runs (`.ci/run`). The tools it needs are ngspice,
 xschem, Magic, netgen, Yosys, Icarus Verilog, the IHP SG13G2 PDK under
@@ -74,6 +75,13 @@ through the PDK's OpenROAD flow in `$FLOW_HOME`. Two records are too long for
 CI and are kept in doc/verification.rst: `make crossed` runs each block's
 benches at the crossed corners, and `make psat-long` runs the Psat bench for
 26 ns of LO at every corner.
+
+The plot targets are `psat-frequency`, `ook-frequency` and `wake-currents`,
+which simulate, and `evm-rate` and `constellation`, which reuse those runs and
+the one that `make burst` leaves. A target that simulates has a twin with
+`-plot` appended that redraws from its run folder alone, and the Makefile names
+the folder that each one reads. `psat-frequency` and `evm-rate` also print
+their tables for the record.
 
 signoff prints one verdict as its last line. Only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
