@@ -273,8 +273,9 @@ def psat_plot(rows, netlist, path):
     axis.axhline(floor, color="tab:red", linestyle=":", label=f"limit {floor:g} dBm")
     axis.set_xlabel("LO frequency (GHz)")
     axis.set_ylabel("Psat (dBm)")
+    axis.set_ylim(bottom=0)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=9)
+    axis.legend(fontsize=9, loc="lower center", ncol=3)
     axis.set_title(f"Psat, model bench, {' and '.join(corners)}, {netlist}", fontsize=10)
     save(figure, path)
 
@@ -296,12 +297,12 @@ def evm_plot(rows, netlist, path):
     axis.plot([EVM_LIMIT_RATE / 1e9], [ceiling], "D", color="tab:red",
               label=f"limit {ceiling:g} % at {EVM_LIMIT_RATE / 1e9:g} Gbaud")
     axis.set_xlabel("symbol rate (Gbaud)")
-    axis.set_ylabel("EVM (%)")
+    axis.set_ylabel("EVM of the link model (%)")
     axis.set_ylim(bottom=0)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=9)
-    axis.set_title(f"PRBS-7 EVM, link model, model bench at 84 GHz, {' and '.join(corners)}, "
-                   f"{netlist}", fontsize=10)
+    axis.set_title(f"PRBS-7 EVM, model bench at 84 GHz, {' and '.join(corners)}, {netlist}",
+                   fontsize=10)
     save(figure, path)
 
 
