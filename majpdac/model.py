@@ -290,13 +290,8 @@ def read_pairs(path, names):
     for line in path.read_text().splitlines():
         if "=" in line:
             name, _, text = line.partition("=")
-            text = text.strip()
-            # Unwrap np.float64(...), which model runs wrote before their figures
-            # were cast to float.
-            if text.startswith("np.float64(") and text.endswith(")"):
-                text = text[len("np.float64("):-1]
             try:
-                values[name.strip()] = float(text)
+                values[name.strip()] = float(text.strip())
             except ValueError:
                 raise WaveformError(f"{path}: {line.strip()!r} is not a number") from None
     for name in names:

@@ -22,12 +22,11 @@ def netlists(root, names):
         (folder / name).write_text("* netlist\n")
 
 
-def model_run(root, name, transistor_dbm, model=TYPICAL, wrapped=False):
+def model_run(root, name, transistor_dbm, model=TYPICAL):
     folder = root / "spec" / "model" / name
     folder.mkdir(parents=True)
     values = dataclasses.asdict(model) | {"psat_transistor_dbm": transistor_dbm}
-    text = "".join(f"{key} = np.float64({value!r})\n" if wrapped else f"{key} = {value!r}\n"
-                   for key, value in values.items())
+    text = "".join(f"{key} = {value!r}\n" for key, value in values.items())
     (folder / "figures.txt").write_text(text)
     return folder
 
@@ -63,7 +62,7 @@ def test_bench_runs_take_the_frequency_from_the_folder_name(tmp_path):
 def test_psat_table_reads_every_run(tmp_path):
     for frequency, transistor in ((81e9, 12.0), (84e9, 13.0)):
         model_run(tmp_path, f"tt_flo_{frequency!r}", transistor)
-        model_run(tmp_path, f"slow_cold_flo_{frequency!r}", transistor - 4, wrapped=True)
+        model_run(tmp_path, f"slow_cold_flo_{frequency!r}", transistor - 4)
     rows = figures.psat_table(tmp_path, ["tt", "slow_cold"])
     assert rows == [(81e9, "tt", 12.0, 10.0), (81e9, "slow_cold", 8.0, 10.0),
                     (84e9, "tt", 13.0, 10.0), (84e9, "slow_cold", 9.0, 10.0)]

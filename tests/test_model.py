@@ -79,11 +79,9 @@ def test_read_pairs(tmp_path):
         model.read_pairs(tmp_path / "none.txt", ("pin",))
 
 
-def test_read_pairs_unwraps_numpy_repr(tmp_path):
+def test_read_pairs_refuses_a_numpy_repr(tmp_path):
     path = tmp_path / "figures.txt"
-    path.write_text("tau_rise = np.float64(1.5e-11)\npin = 0.004\n")
-    assert model.read_pairs(path, ("tau_rise", "pin")) == {"tau_rise": 1.5e-11, "pin": 0.004}
-    path.write_text("tau_rise = np.float64(fast)\n")
+    path.write_text("tau_rise = np.float64(1.5e-11)\n")
     with pytest.raises(WaveformError):
         model.read_pairs(path, ("tau_rise",))
 
