@@ -166,6 +166,9 @@ def psat_table(root, corners=None):
     return rows
 
 
+LEADS = (-10e-12, 0.0, 10e-12, 25e-12)
+
+
 def links_at(root, corners, frequency=benches.LO_FREQUENCY):
     runs = bench_runs(root, "model")
     chosen = pick_corners({corner for corner, at in runs if at == frequency}, corners,
@@ -173,13 +176,13 @@ def links_at(root, corners, frequency=benches.LO_FREQUENCY):
     return {corner: model_figures(runs[(corner, frequency)])[1] for corner in chosen}
 
 
-def evm_table(models, rates=EVM_RATES):
+def evm_table(models, rates=EVM_RATES, lead=link.BPSK_LEAD):
     """(rate, corner, EVM in percent, wrong symbols) of the PRBS-7 burst."""
     symbols, bpsk = link.prbs_burst()
     rows = []
     for rate in rates:
         for corner, model in models.items():
-            decided, evm, _, _ = link.burst(model, symbols, rate, bpsk)
+            decided, evm, _, _ = link.burst(model, symbols, rate, bpsk, lead)
             rows.append((rate, corner, evm, demod.errors(decided, symbols)))
     return rows
 
@@ -398,6 +401,12 @@ def evm_rate(arguments):
     print(f"{'rate (Gbaud)':>12}  {'corner':<10}  {'EVM (%)':>7}  {'wrong symbols':>13}")
     for rate, corner, evm, errors in rows:
         print(f"{rate / 1e9:12g}  {corner:<10}  {evm:7.2f}  {errors:13d}")
+
+    # the ports' BPSK lead against the paths' own skew, at 20 Gbaud
+    print(f"\n{'BPSK lead (ps)':>14}  {'corner':<10}  {'EVM at 20 Gbaud (%)':>19}  {'wrong symbols':>13}")
+    for lead in LEADS:
+        for _, corner, evm, errors in evm_table(models, (20e9,), lead):
+            print(f"{lead * 1e12:14g}  {corner:<10}  {evm:19.2f}  {errors:13d}")
     evm_plot(rows, netlist_source(root), arguments.output)
 
 
