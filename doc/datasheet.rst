@@ -193,9 +193,69 @@ reservoir at the lower right.
 Curves
 ------
 
-PLOTS
+Psat at the worst corner stays above the limit across the band. The model
+bench runs at six LO frequencies at tt and slow_cold (make psat-frequency,
+pa_core extracted, other blocks schematic, commit 78fa63e). The dashed
+curves are the link model's Psat from its block runs, 0.12 to 0.24 dB under
+the transistors'.
+
+.. image:: psat_frequency.png
+   :width: 600
+
+The OOK on/off ratio at 81, 84 and 86 GHz at each corner (make ook-frequency,
+OOK_RUN_TEXT).
+
+.. image:: ook_frequency.png
+   :width: 600
+
+The constellation shows the link model's PRBS-7 bursts at 10 and 20 Gbaud
+(tt, 84 GHz, from the psat-frequency run) and the ten symbols of the
+transistor burst at tt (make burst, BURST_RUN_TEXT), each as the share of the
+held + that the demodulator decides on (make constellation).
+
+.. image:: constellation.png
+   :width: 600
+
+The model's EVM rises with the symbol rate as the OOK rise and its delay
+take a larger part of the symbol (make evm-rate, from the psat-frequency
+run). At tt it stays under 12% up to 17.5 Gbaud and makes its first wrong
+symbols at 25 Gbaud; at slow_cold the first wrong symbols come at 17.5
+Gbaud.
+
+.. image:: evm_rate.png
+   :width: 600
+
+The supply currents through a wake-up at tt (make wake-currents, WAKE_RUN_TEXT)
+follow the enables, and ready rises after every current has settled.
+
+.. image:: wake_currents.png
+   :width: 600
 
 Not measured
 ------------
 
-NOT_MEASURED
+The macro is judged in simulation only, with every block as kit transistors
+and pa_core from its extracted layout. These are not measured:
+
+- The other blocks are not drawn, so their parasitics are estimated wire
+  loads of 2 to 8 fF, and the macro's area and pin placement are not known.
+- The transformers and the balun are lumped models with a Q of 12 and no
+  electromagnetic simulation.
+- Noise is an estimate. ngspice has no periodic noise analysis and its
+  devices are silent in transient, so the model's noise floor (-133 dBm/Hz
+  at tt) is the .noise of the awake core at its operating point with the LO
+  silent, not the noise of the switching circuit.
+- The link model's EVM at 20 Gbaud (a stretch row) is 14.2% at tt and 34%
+  at slow_cold against 12%. It takes the ports' BPSK lead of 25 ps. Its own
+  timing puts the paths' skew nearer 5 ps (BPSK delay 28.6 ps, OOK rise
+  delay 33.8 ps at tt), and with a lead of 0 to 10 ps its EVM at 20 Gbaud is
+  7.0 to 7.2% at tt and 15.9 to 19.1% at slow_cold (make evm-rate). The
+  transistor benches were not run with a smaller lead, so 25 ps stays the
+  rule for the ports.
+- The crossed corners (fast process at 85 C, slow process at 3.15 V, and
+  the passives at their other extreme) ran once on the schematic and not on
+  the extracted stage. One of them misses the peak collector-emitter limit
+  (signoff/pending, crossed_fast_hot_stress).
+- Mismatch is simulated only in the bpsk bench (six fixed-seed samples a
+  corner).
+- Long-term reliability, ESD and the package are out of scope.

@@ -230,9 +230,10 @@ Schematic parasitics
 
 The kit's MOS subcircuits compute the source and drain junction areas and
 perimeters from w and ng when they are left at zero, so the schematics give
-only w, l and ng. pa_core and driver carry estimated wire loads of 2 to 5 fF
-on their input, middle and output nets. lo_amp, bpsk_mod and data_buf do not
-carry wire loads yet.
+only w, l and ng. driver, lo_amp, bpsk_mod and data_buf carry estimated
+wire loads of 2 to 8 fF on their input, middle, emitter and output nets, each
+sized from the length of wire it stands for. pa_core carries none, because
+every bench simulates its extracted layout.
 
 Lumped passives
 ---------------
