@@ -71,10 +71,12 @@ xschem, Magic, netgen, Yosys, Icarus Verilog, the IHP SG13G2 PDK under
 `signoff`, the project's sign-off command. The Python packages that the
 project imports are listed in `requirements.txt`, and every make target above
 installs them with pip when they are missing. `make flow` runs the sequencer
-through the PDK's OpenROAD flow in `$FLOW_HOME`. Two records are too long for
-CI and are kept in doc/verification.rst: `make crossed` runs each block's
-benches at the crossed corners, and `make psat-long` runs the Psat bench for
-26 ns of LO at every corner.
+through the PDK's OpenROAD flow in `$FLOW_HOME`. Four records are too long
+for CI and are kept in doc/verification.rst: `make crossed` runs each block's
+benches at the crossed corners, `make psat-long` runs the Psat bench for
+26 ns of LO at every corner, `make psat-frequency` runs the model bench from
+81 to 86 GHz at tt and slow_cold, and `make evm-rate` runs the link model
+from 5 to 25 Gbaud on those runs.
 
 The plot targets are `psat-frequency`, `ook-frequency` and `wake-currents`,
 which simulate, and `evm-rate` and `constellation`, which reuse those runs and
@@ -97,7 +99,7 @@ which is the state of this cut.
 | rtl/ | the wake-up sequencer and its self-checking testbench |
 | flow/ | sequencer synthesis, gate netlist writer and OpenROAD flow script |
 | benches/ | one ngspice deck per bench |
-| majpdac/ | measurements (envelope, demodulator, settling, phase, power, stress) |
-| tests/ | tests of the measurements, the bench decks and the netlist writer |
+| majpdac/ | the link model, the measurements (envelope, demodulator, settling, phase, power, stress) and the plots |
+| tests/ | tests of the model, the measurements, the plots, the bench decks and the netlist writer; planted faults in tests/faults |
 | signoff/ | configuration, the copied locked limits and the pending list |
 | doc/ | design, verification, design review and design notes |
