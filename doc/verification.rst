@@ -509,6 +509,151 @@ changes, but a count that powers up above 17 with pd low wraps through zero
 and drops en_drive, en_out and ready once more. Only the seq bench's power-up
 cases with pd low catch it (four failed checks in a scratch copy).
 
+Link model records
+------------------
+
+make psat-frequency runs the model bench at tt and slow_cold at six LO
+frequencies (commit 78fa63e, pa_core extracted, other blocks schematic).
+Every run met both model rows. The model's Psat comes from the block runs
+and the transistors' from the bench's own core run; the agreement row
+allows 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - tt, transistors (dBm)
+     - tt, model (dBm)
+     - slow_cold, transistors (dBm)
+     - slow_cold, model (dBm)
+   * - 81
+     - 13.09
+     - 12.88
+     - 8.13
+     - 7.94
+   * - 82
+     - 13.12
+     - 12.91
+     - 8.34
+     - 8.21
+   * - 83
+     - 13.12
+     - 12.92
+     - 8.52
+     - 8.28
+   * - 84
+     - 13.11
+     - 12.92
+     - 8.66
+     - 8.47
+   * - 85
+     - 13.10
+     - 12.90
+     - 8.75
+     - 8.60
+   * - 86
+     - 13.06
+     - 12.90
+     - 8.79
+     - 8.67
+
+At 84 GHz the model's figures were, at tt and slow_cold: drive into pa_core
+2.24 and -3.13 dBm, collector power 14.57 and 10.12 dBm, output transformer
+-1.65 dB at both, OOK rise 13.5 and 24.2 ps after a 33.8 and 38.9 ps delay,
+fall 11.9 and 10.3 ps, BPSK flip 15.9 and 14.2 ps after 28.6 and 23.7 ps,
+phase error 0.18 and 0.32 degrees without mismatch, on/off 39.4 and 39.2
+dB, noise floor -133.1 and -140.3 dBm/Hz. The one-resistor check read 1.000
+times 4kTR.
+
+make evm-rate runs the 127-symbol PRBS-7 burst through the model of each
+84 GHz run at nine symbol rates, with the ports' 25 ps BPSK lead. The 20
+Gbaud stretch row (12%) is missed at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate (Gbaud)
+     - tt EVM (%)
+     - tt wrong symbols
+     - slow_cold EVM (%)
+     - slow_cold wrong symbols
+   * - 5
+     - 0.85
+     - 0
+     - 0.87
+     - 0
+   * - 7.5
+     - 0.88
+     - 0
+     - 1.42
+     - 0
+   * - 10
+     - 1.04
+     - 0
+     - 4.41
+     - 0
+   * - 12.5
+     - 2.04
+     - 0
+     - 9.83
+     - 0
+   * - 15
+     - 4.58
+     - 0
+     - 17.19
+     - 0
+   * - 17.5
+     - 8.85
+     - 0
+     - 25.60
+     - 21
+   * - 20
+     - 14.24
+     - 0
+     - 34.08
+     - 32
+   * - 22.5
+     - 20.93
+     - 0
+     - 42.39
+     - 32
+   * - 25
+     - 28.21
+     - 16
+     - 49.30
+     - 36
+
+The same target prints the EVM at 20 Gbaud against the BPSK lead at the
+ports. The model's own timing puts the two paths about 5 ps apart at tt, not
+25 ps, and a lead of 0 to 10 ps halves the EVM at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BPSK lead (ps)
+     - tt EVM (%)
+     - slow_cold EVM (%)
+     - slow_cold wrong symbols
+   * - -10
+     - 11.81
+     - 18.18
+     - 0
+   * - 0
+     - 7.22
+     - 15.85
+     - 0
+   * - 10
+     - 7.00
+     - 19.13
+     - 0
+   * - 25
+     - 14.24
+     - 34.08
+     - 32
+
+The transistor benches keep the 25 ps lead; they were not rerun with a
+smaller one.
+
 Status
 ------
 
