@@ -195,7 +195,7 @@ Curves
 
 Psat at the worst corner stays above the limit across the band. The model
 bench runs at six LO frequencies at tt and slow_cold (make psat-frequency,
-pa_core extracted, other blocks schematic, commit 78fa63e). The dashed
+pa_core extracted, other blocks schematic, commit df07d72). The dashed
 curves are the link model's Psat from its block runs, 0.12 to 0.24 dB under
 the transistors'.
 

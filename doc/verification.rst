@@ -513,7 +513,7 @@ Link model records
 ------------------
 
 make psat-frequency runs the model bench at tt and slow_cold at six LO
-frequencies (commit 78fa63e, pa_core extracted, other blocks schematic).
+frequencies (commit df07d72, pa_core extracted, other blocks schematic).
 Every run met both model rows. The model's Psat comes from the block runs
 and the transistors' from the bench's own core run; the agreement row
 allows 1 dB.
