@@ -203,17 +203,25 @@ the transistors'.
    :width: 600
 
 The OOK on/off ratio at 81, 84 and 86 GHz at each corner (make ook-frequency,
-OOK_RUN_TEXT).
+commit 6c3cf98, pa_core extracted). The worst is 32.6 dB at fast_cold and 86 GHz).
 
 .. image:: ook_frequency.png
    :width: 600
 
 The constellation shows the link model's PRBS-7 bursts at 10 and 20 Gbaud
 (tt, 84 GHz, from the psat-frequency run) and the ten symbols of the
-transistor burst at tt (make burst, BURST_RUN_TEXT), each as the share of the
+transistor burst at tt (make burst, commit 78fa63e), each as the share of the
 held + that the demodulator decides on (make constellation).
 
 .. image:: constellation.png
+   :width: 600
+
+The transistor burst's envelope and phase come from the same run (make
+burst). The symbols are decided late in each 100 ps slot, where the envelope
+has settled; the first + after a 0 still carries some quadrature, which the
+constellation shows as the points above the axis.
+
+.. image:: burst_tt.png
    :width: 600
 
 The model's EVM rises with the symbol rate as the OOK rise and its delay
@@ -225,7 +233,7 @@ Gbaud.
 .. image:: evm_rate.png
    :width: 600
 
-The supply currents through a wake-up at tt (make wake-currents, WAKE_RUN_TEXT)
+The supply currents through a wake-up at tt (make wake-currents, commit 6c3cf98)
 follow the enables, and ready rises after every current has settled.
 
 .. image:: wake_currents.png
