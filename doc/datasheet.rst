@@ -219,7 +219,7 @@ held + that the demodulator decides on (make constellation).
 The transistor burst's envelope and phase come from the same run (make
 burst). The symbols are decided late in each 100 ps slot, where the envelope
 has settled. The first + or - after a 0 still carries some quadrature, which the
-constellation shows as the points above the axis.
+constellation shows as the points off the axis.
 
 .. image:: burst_tt.png
    :width: 600
