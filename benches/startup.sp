@@ -18,7 +18,9 @@ xd_bufo i_bufo i_bufo 0 0 npn13G2 Nx=1
 xd_drv i_drv i_drv 0 0 npn13G2 Nx=1
 
 .control
-tran 20n 12u uic
+* At most 5 ns a step: with the replica diodes' self-heating near zero current
+* at -40 C, the default step control stalled at 5.7 us at fast_cold.
+tran 20n 12u 0 5n uic
 meas tran iref avg i(vprobe) from=11u to=12u
 let iref_ua = iref * 1e6
 print iref_ua

@@ -549,3 +549,18 @@ so it adds that dip itself and counted it twice. The core run now times each
 path alone: the flips with OOK held on, and the fall from a + that has been
 held for 250 ps. The fall then reads 11.9 ps with a 24.4 ps delay (model
 bench, tt, pa_core extracted).
+
+Start-up bench stalled at fast_cold after a redrawing
+-----------------------------------------------------
+
+With level_shift redrawn as a wired diagram, its netlist held the same
+devices in another order, and the startup bench at fast_cold stopped at
+5.7 us of its 10 us supply ramp with "Timestep too small" in one of the
+bench's replica diodes (CI run of commit 70f6d0f). The old device order ran
+to the end (17.05 uA). The diodes are npn13G2 with self-heating, near zero
+current at -40 C at that point of the ramp, where ngspice's step control is
+known to stall. The bench now limits the step to 5 ns. With that, both
+device orders give 17.05 uA at fast_cold, the other corners read as before
+(20.01, 14.20 and 21.77 uA at tt, slow_cold and slow_hot), and the planted
+ptat_ref resistor slip still reads 1.4 to 2.2 uA at every corner (the CI
+decks of that run, edited and rerun outside CI).

@@ -47,8 +47,6 @@ BOLTZMANN = 1.380649e-23
 RESISTOR_NOISE_RANGE = (0.8, 1.25)
 
 RATES = {"10g": 10e9, "20g": 20e9}
-CELLS = ("ptat_ref", "keeper", "level_shift", "data_buf", "lo_amp", "bpsk_mod", "driver",
-         "pa_core")
 
 
 def frequency():
