@@ -161,7 +161,14 @@ Operating conditions
 Performance
 -----------
 
-RUN_TEXT
+Every figure is from the CI run of make check on commit CIREF, at the four
+locked corners: tt (3.0 V, 27 C), slow_cold (ss, 2.85 V, -40 C), slow_hot (ss,
+2.85 V, 85 C) and fast_cold (ff, 3.15 V, -40 C). The stress and pa_drive
+benches run those corners at 3.15 V, and pdcur at 85 C. The source says what
+was simulated: extracted means pa_core from its layout with the other blocks
+as schematics, schematic means a bench without pa_core, and model means the
+link model built from block runs at the same corner (doc/design.rst, Link
+model). The verification record (doc/verification.rst) describes every bench.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +180,156 @@ RUN_TEXT
      - Worst over the corners
      - Bench
      - Source
-PERFORMANCE_ROWS
+   * - Burst symbols wrong, 10 Gbaud
+     - 0
+     - 0
+     - 0 at every corner
+     - burst
+     - extracted
+   * - Worst + or - burst symbol along the held + (project row)
+     - at least 0.7
+     - 0.707
+     - 0.579 (slow_hot), not met
+     - burst
+     - extracted
+   * - Largest 0 burst symbol (project row)
+     - at most 0.1
+     - 0.015
+     - 0.017 (slow_hot)
+     - burst
+     - extracted
+   * - Psat at 84 GHz
+     - at least 5 dBm
+     - 13.11 dBm
+     - 8.66 dBm (slow_cold)
+     - psat
+     - extracted
+   * - Model Psat against the transistors'
+     - at most 1 dB
+     - 0.19 dB
+     - 0.26 dB (fast_cold)
+     - model
+     - model, extracted
+   * - PRBS-7 burst of 127 symbols at 10 Gbaud, wrong symbols
+     - 0
+     - 0
+     - 0 at every corner
+     - model
+     - model
+   * - EVM at 10 Gbaud, PRBS-7
+     - none
+     - 1.0%
+     - 4.4% (slow_cold)
+     - model
+     - model
+   * - EVM at 20 Gbaud, PRBS-7 (stretch)
+     - at most 12%
+     - 14.2%
+     - 34.1% (slow_cold), met at fast_cold only
+     - model
+     - model
+   * - DC power at Psat
+     - at most 350 mW
+     - 338.3 mW
+     - judged at tt only
+     - psat
+     - extracted
+   * - OOK on/off, 81 to 86 GHz
+     - at least 20 dB
+     - 38.6 dB (86 GHz)
+     - 32.6 dB (fast_cold, 86 GHz)
+     - ook
+     - extracted
+   * - BPSK phase error, six mismatch samples
+     - at most 15 deg
+     - 2.73 deg
+     - 8.27 deg (fast_cold)
+     - bpsk
+     - extracted
+   * - OOK envelope settling within 1 dB
+     - at most 50 ps
+     - 59.5 ps
+     - 96.7 ps (slow_hot), not met
+     - settle
+     - extracted
+   * - BPSK flip settling within 10 deg (project row)
+     - at most 50 ps
+     - 69.4 ps
+     - 79.1 ps (fast_cold), not met
+     - settle
+     - extracted
+   * - Wake-up until every current is within 2%
+     - at most 40 ns
+     - 28.5 ns
+     - 32.1 ns (slow_hot)
+     - wake
+     - extracted
+   * - ready after every current has settled (project row)
+     - at least 0 ns
+     - 9.65 ns
+     - 6.17 ns (slow_hot)
+     - wake
+     - extracted
+   * - Power-down current at 85 C, all supplies
+     - at most 2 uA
+     - 0.65 uA
+     - 1.19 uA (fast_cold)
+     - pdcur
+     - extracted
+   * - DC collector-emitter voltage at 3.15 V
+     - at most 1.6 V
+     - 1.648 V
+     - 1.655 V (slow_cold), not met
+     - stress
+     - extracted
+   * - Peak collector-emitter voltage at 3.15 V
+     - at most 3.2 V
+     - 2.94 V
+     - 3.07 V (fast_cold)
+     - stress
+     - extracted
+   * - pa_core alone, peak collector-emitter voltage at 3.15 V
+     - at most 3.2 V
+     - 2.67 V
+     - 2.77 V (fast_cold)
+     - pa_drive
+     - extracted
+   * - LO amplifier mu-factor, 1 to 300 GHz
+     - at least 1
+     - 1.41
+     - 1.33 (fast_cold)
+     - stab
+     - schematic
+   * - Least bias-loop phase margin
+     - at least 45 deg
+     - 65.9 deg
+     - 56.6 deg (fast_cold)
+     - loops
+     - extracted
+   * - Reference current after a slow supply ramp
+     - at least 5 uA
+     - 20.0 uA
+     - 14.2 uA (slow_cold)
+     - startup
+     - schematic
+   * - Output-stage peak PAE (stretch)
+     - at least 10%
+     - 10.6%
+     - 9.3% (slow_hot)
+     - pae
+     - extracted
+   * - Sequencer testbench failures, unknowns after reset
+     - 0, 0
+     - 0, 0
+     - runs once
+     - seq
+     - RTL in Icarus
+   * - Sequencer setup and hold slack, 5% derate
+     - at least 0 ns
+     - 0.639 ns, 0.092 ns
+     - flow's slow and fast corners
+     - flow
+     - routed gates
 
 Area
 ----

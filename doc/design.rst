@@ -210,8 +210,9 @@ corner under test:
        the 50% point less tau ln 2, from the pin edge's midpoint; the slower
        of the two flips sets the BPSK path.
 
-The core run also gives the transistors' Psat over 1.0 to 1.5 ns, the same
-window as the psat bench, and the model row compares the two. The model's
+The core run also gives the transistors' Psat over 0.6 to 0.9 ns of LO,
+which read within 0.02 dB of the psat bench's 1.0 to 1.5 ns at tt and
+slow_cold, and the model row compares the two. The model's
 Psat never comes from the core run, so the row can fail.
 
 The model leaves some things out, and they are worth knowing when its EVM is

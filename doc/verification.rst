@@ -657,20 +657,31 @@ smaller one.
 Status
 ------
 
-In the CI run of commit a259cfa, with pa_core extracted, these locked rows met
+In the CI run of commit CIREF, with pa_core extracted, these locked rows met
 at all four corners: the burst, Psat (8.66 dBm worst, slow_cold), DC power at
 tt (338.3 mW), the OOK on/off ratio (32.6 dB worst, fast_cold at 86 GHz), the
-BPSK phase error with six mismatch samples (6.37 degrees worst), wake-up
-(32.0 ns worst), power-down current, the peak collector-emitter voltage
-(3.07 V worst), the LO amplifier's mu-factor, bias-loop stability (56.6
-degrees worst), reference start-up and the sequencer rows; the project's
-burst 0-symbol row met too. signoff/pa_core.toml passed whole on commit
-7b5318f (DRC, LVS, extraction, pa_core_vce_peak at 2.83 V worst, the planted
-layout fault). Missed and pending with their figures: OOK settling (96.7 ps
-worst, slow_hot), BPSK flip settling (79.1 ps worst), the project's burst
-on-share row at the slow corners (0.579 worst) and the DC collector-emitter
-voltage (1.655 V worst). The model rows wait for the link model. The stretch
-PAE row is missed at slow_cold and slow_hot (9.34% worst).
+BPSK phase error with six mismatch samples (8.27 degrees worst), wake-up
+(32.1 ns worst), power-down current (1.19 uA worst), the peak
+collector-emitter voltage (3.07 V worst), the LO amplifier's mu-factor,
+bias-loop stability (56.6 degrees worst), reference start-up, the model's
+agreement on Psat (0.26 dB worst, fast_cold), the model's PRBS-7 burst (no
+wrong symbol) and the sequencer rows. The project's burst 0-symbol row and
+its ready_after_settle row (6.17 ns worst, slow_hot) met too. All four
+planted faults were caught. signoff/pa_core.toml passed whole (DRC, LVS,
+extraction, pa_core_vce_peak at 2.77 V worst, the planted layout fault).
+Missed and pending with their figures: OOK settling (96.7 ps worst,
+slow_hot), BPSK flip settling (79.1 ps worst), the project's burst on-share
+row at the slow corners (0.579 worst) and the DC collector-emitter voltage
+(1.655 V worst). The stretch rows are missed at some corners: EVM at 20
+Gbaud (34.1% worst, slow_cold; met at fast_cold) and PAE (9.34% worst,
+slow_hot).
+
+The BPSK phase error's worst sample moved from 6.37 to 8.27 degrees at
+fast_cold when bpsk_mod and the other blocks were redrawn. Their netlists
+hold the same devices in another order, so the fixed mismatch seeds fall on
+other devices; the circuit is the same. The CI run of commit 70f6d0f also
+stopped the startup bench on a time step at fast_cold for the same reason
+(design notes), and the bench now limits its step.
 
 The first CI run with the extracted stage (commit 7b5318f) failed the burst,
 the OOK on/off ratio and the peak collector-emitter voltage at fast_cold, and
@@ -683,9 +694,6 @@ Not run
 
 The crossed corners ran once on commit afe1eb2 on the schematic and were not
 run again with the extracted stage. psat-long ran on the schematic only. The
-link model and its bench are not built, and of the planted faults the
-ptat_ref delta-VBE resistor slip (caught by the startup row at every corner),
-the pa_core ballast strap (caught by lvs) and the sequencer count slip
-(caught by the seq bench) are built; the model fault and a second circuit
-fault are not. The burst plot (doc/burst_tt.png)
-is from the schematic run of commit 28243ea.
+model's records ran at tt and slow_cold only; slow_hot and fast_cold have the
+model bench's CI runs at 84 GHz. The transistor benches were not run with a
+BPSK lead other than 25 ps.

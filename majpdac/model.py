@@ -31,15 +31,16 @@ DRIVE_SPAN = 0.3e-9
 
 # whole core: + held, a BPSK flip to - and back with OOK on, then OOK off
 # and on again after a short off. Each path is timed alone, because the
-# model moves the two paths separately.
-CORE_PSAT = (1.0e-9, 1.5e-9)
-CORE_FLIPS = (1.5e-9, 1.9e-9)
-CORE_MINUS = (1.75e-9, 1.9e-9)
-CORE_PLUS_AGAIN = (2.05e-9, 2.15e-9)
-CORE_OFF = 2.15e-9
-CORE_FLOOR = (2.3e-9, 2.4e-9)
-CORE_ON = 2.4e-9
-CORE_STOP = 2.75e-9
+# model moves the two paths separately. Psat over 0.6 to 0.9 ns of LO read
+# within 0.02 dB of the psat bench's 1.0 to 1.5 ns at tt and slow_cold.
+CORE_PSAT = (0.6e-9, 0.9e-9)
+CORE_FLIPS = (0.9e-9, 1.3e-9)
+CORE_MINUS = (1.15e-9, 1.3e-9)
+CORE_PLUS_AGAIN = (1.45e-9, 1.55e-9)
+CORE_OFF = 1.55e-9
+CORE_FLOOR = (1.7e-9, 1.8e-9)
+CORE_ON = 1.8e-9
+CORE_STOP = 2.05e-9
 
 # rppd must make its thermal noise, or the noise floor reads low
 RESISTOR_BIAS = 10e-6
