@@ -161,7 +161,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure is from the CI run of make check on commit CIREF, at the four
+Every figure is from the CI run of make check on commit 3e4919f, at the four
 locked corners: tt (3.0 V, 27 C), slow_cold (ss, 2.85 V, -40 C), slow_hot (ss,
 2.85 V, 85 C) and fast_cold (ff, 3.15 V, -40 C). The stress and pa_drive
 benches run those corners at 3.15 V, and pdcur at 85 C. The source says what
@@ -207,7 +207,7 @@ model). The verification record (doc/verification.rst) describes every bench.
    * - Model Psat against the transistors'
      - at most 1 dB
      - 0.19 dB
-     - 0.26 dB (fast_cold)
+     - 0.29 dB (fast_cold)
      - model
      - model, extracted
    * - PRBS-7 burst of 127 symbols at 10 Gbaud, wrong symbols
@@ -218,14 +218,14 @@ model). The verification record (doc/verification.rst) describes every bench.
      - model
    * - EVM at 10 Gbaud, PRBS-7
      - none
-     - 1.0%
-     - 4.4% (slow_cold)
+     - 1.1%
+     - 4.5% (slow_cold)
      - model
      - model
    * - EVM at 20 Gbaud, PRBS-7 (stretch)
      - at most 12%
-     - 14.2%
-     - 34.1% (slow_cold), met at fast_cold only
+     - 13.3%
+     - 33.7% (slow_cold), met at fast_cold only
      - model
      - model
    * - DC power at Psat
@@ -409,13 +409,14 @@ and pa_core from its extracted layout. These are not measured:
   devices are silent in transient, so the model's noise floor (-133 dBm/Hz
   at tt) is the .noise of the awake core at its operating point with the LO
   silent, not the noise of the switching circuit.
-- The link model's EVM at 20 Gbaud (a stretch row) is 14.2% at tt and 34%
-  at slow_cold against 12%. It takes the ports' BPSK lead of 25 ps. Its own
-  timing puts the paths' skew nearer 5 ps (BPSK delay 28.6 ps, OOK rise
-  delay 33.8 ps at tt), and with a lead of 0 to 10 ps its EVM at 20 Gbaud is
-  7.0 to 7.2% at tt and 15.9 to 19.1% at slow_cold (make evm-rate). The
-  transistor benches were not run with a smaller lead, so 25 ps stays the
-  rule for the ports.
+- The link model's EVM at 20 Gbaud (a stretch row) is 13.3% at tt and 33.7%
+  at slow_cold against 12% (CI run of commit 3e4919f). It takes the ports'
+  BPSK lead of 25 ps. The model's own timing puts the paths' skew nearer
+  5 ps (BPSK delay 28.8 ps, OOK rise delay 33.3 ps at tt in that run), and
+  with a lead of 0 to 10 ps the EVM at 20 Gbaud was 7.0 to 7.2% at tt and
+  15.9 to 19.1% at slow_cold (make evm-rate on the psat-frequency runs of
+  commit df07d72). The transistor benches were not run with a smaller lead,
+  so 25 ps stays the rule for the ports.
 - The crossed corners (fast process at 85 C, slow process at 3.15 V, and
   the passives at their other extreme) ran once on the schematic and not on
   the extracted stage. One of them misses the peak collector-emitter limit

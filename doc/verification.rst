@@ -185,10 +185,9 @@ Run times
 ---------
 
 Wall-clock minutes of one bench at one corner in the CI run of commit
-7b5318f (.ci/run on a clean clone with an empty HOME, pa_core extracted),
+3e4919f (.ci/run on a clean clone with an empty HOME, pa_core extracted),
 from each run folder's first to last file. The two configurations run side
-by side on the eight cores, and runs outside CI shared them too, so these are
-upper bounds.
+by side on the eight cores, so these are upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -198,34 +197,37 @@ upper bounds.
      - Minutes each
    * - burst
      - 4
-     - 10.2 to 18.4
+     - 12.5 to 21.5
    * - stress (six states, entry, wake-up, edges)
      - 4
-     - 11.4 to 14.8
+     - 12.1 to 18.6
    * - pa_drive (signoff/pa_core.toml)
      - 4
-     - 9.6 to 13.6
+     - 11.3 to 15.9
+   * - model (six runs)
+     - 4, and 4 more for the planted model fault
+     - 3.0 to 6.3
    * - wake
      - 4
-     - 1.9 to 5.8
+     - 5.0 to 5.8
    * - settle
      - 4
-     - 1.7 to 4.2
+     - 2.1 to 5.5
    * - psat
      - 4
-     - 1.2 to 3.3
+     - 1.2 to 5.0
    * - ook
      - 12
-     - 0.8 to 2.2
+     - 1.0 to 2.9
    * - bpsk
      - 24
-     - 0.7 to 1.6
+     - 0.6 to 2.0
    * - loops (with kicks where T is below -1 at DC)
      - 4
-     - 0.5 to 1.5
+     - 0.4 to 1.3
    * - pae
      - 4
-     - 0.9 to 1.5
+     - 1.1 to 1.3
    * - pdcur
      - 4
      - 0.2 to 0.3
@@ -237,11 +239,16 @@ upper bounds.
      - under 0.1
    * - flow
      - 1
-     - 1.4
+     - 1.1
 
-That CI run took 31.6 minutes of wall time. The next one (commit a259cfa)
-took 49 minutes because several benches ran beside it; the burst and stress
-runs at one corner set the floor.
+That CI run took 55 minutes of wall time against the specification's aim of
+30: 40 minutes for the benches of signoff/majpdac.toml and 7.3 minutes for
+its planted faults, which run afterwards. signoff starts the benches in the
+order of the locked rows, so the four stress runs start after about 16
+minutes and end the bench phase. The model fault reruns the model bench at
+the four corners, two at a time. Shortening the model bench's core run from
+2.75 to 2.05 ns took the faults from 12.8 minutes (CI run of commit b8de444,
+49 minutes in all) to 7.3. The aim is listed in signoff/pending (ci_time).
 
 Psat and DC power after the wake-up has settled
 -----------------------------------------------
@@ -657,14 +664,14 @@ smaller one.
 Status
 ------
 
-In the CI run of commit CIREF, with pa_core extracted, these locked rows met
+In the CI run of commit 3e4919f, with pa_core extracted, these locked rows met
 at all four corners: the burst, Psat (8.66 dBm worst, slow_cold), DC power at
 tt (338.3 mW), the OOK on/off ratio (32.6 dB worst, fast_cold at 86 GHz), the
 BPSK phase error with six mismatch samples (8.27 degrees worst), wake-up
 (32.1 ns worst), power-down current (1.19 uA worst), the peak
 collector-emitter voltage (3.07 V worst), the LO amplifier's mu-factor,
 bias-loop stability (56.6 degrees worst), reference start-up, the model's
-agreement on Psat (0.26 dB worst, fast_cold), the model's PRBS-7 burst (no
+agreement on Psat (0.29 dB worst, fast_cold), the model's PRBS-7 burst (no
 wrong symbol) and the sequencer rows. The project's burst 0-symbol row and
 its ready_after_settle row (6.17 ns worst, slow_hot) met too. All four
 planted faults were caught. signoff/pa_core.toml passed whole (DRC, LVS,
@@ -673,7 +680,7 @@ Missed and pending with their figures: OOK settling (96.7 ps worst,
 slow_hot), BPSK flip settling (79.1 ps worst), the project's burst on-share
 row at the slow corners (0.579 worst) and the DC collector-emitter voltage
 (1.655 V worst). The stretch rows are missed at some corners: EVM at 20
-Gbaud (34.1% worst, slow_cold; met at fast_cold) and PAE (9.34% worst,
+Gbaud (33.7% worst, slow_cold; met at fast_cold) and PAE (9.34% worst,
 slow_hot).
 
 The BPSK phase error's worst sample moved from 6.37 to 8.27 degrees at

@@ -20,7 +20,7 @@ power-down in a fixed order.
 pa_core, the output stage, is drawn (layout/pa_core.tcl) and every bench
 that contains it simulates its extracted layout with the other blocks'
 schematics. The figures below are from the CI run of `make check` on commit
-CIREF at the four locked corners (tt: 3.0 V, 27 C; slow_cold: ss, 2.85 V,
+3e4919f at the four locked corners (tt: 3.0 V, 27 C; slow_cold: ss, 2.85 V,
 -40 C; slow_hot: ss, 2.85 V, 85 C; fast_cold: ff, 3.15 V, -40 C; the stress
 and pa_drive benches at 3.15 V), and name the bench that made them. The
 source column says what was simulated: extracted (pa_core from its layout,
@@ -36,9 +36,9 @@ are listed in `signoff/pending` with their figures and attempts.
 | Worst + or - burst symbol along the held + (project row) | at least 0.7 | 0.707 | 0.579 (slow_hot), not met | burst | extracted |
 | Largest 0 burst symbol (project row) | at most 0.1 | 0.015 | 0.017 (slow_hot) | burst | extracted |
 | Psat at 84 GHz | at least 5 dBm | 13.11 dBm | 8.66 dBm (slow_cold) | psat | extracted |
-| Model Psat against the transistors' | at most 1 dB | 0.19 dB | 0.26 dB (fast_cold) | model | model and extracted |
+| Model Psat against the transistors' | at most 1 dB | 0.19 dB | 0.29 dB (fast_cold) | model | model and extracted |
 | PRBS-7 burst of 127 symbols at 10 Gbaud, wrong symbols | 0 | 0 | 0 at every corner | model | model |
-| EVM at 20 Gbaud, PRBS-7 (stretch) | at most 12% | 14.2% | 34.1% (slow_cold), met at fast_cold only | model | model |
+| EVM at 20 Gbaud, PRBS-7 (stretch) | at most 12% | 13.3% | 33.7% (slow_cold), met at fast_cold only | model | model |
 | DC power at Psat | at most 350 mW | 338.3 mW | judged at tt only | psat | extracted |
 | OOK on/off, 81 to 86 GHz | at least 20 dB | 38.6 dB at 86 GHz | 32.6 dB (fast_cold, 86 GHz) | ook | extracted |
 | BPSK phase error, six mismatch samples | at most 15 deg | 2.73 deg | 8.27 deg (fast_cold, sample 1) | bpsk | extracted |
