@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import link, phase
+from . import demod, link, phase
+from .benches import LO_FREQUENCY
 from .demod import steady
 from .envelope import fundamental, sliding
 from .power import carrier_power, dbm
@@ -51,7 +52,7 @@ RATES = {"10g": 10e9, "20g": 20e9}
 
 
 def frequency():
-    return float(os.environ.get("SIGNOFF_FLO", "84e9"))
+    return float(os.environ.get("SIGNOFF_FLO", LO_FREQUENCY))
 
 
 def header(title, header_file, netlist, core=False):
@@ -68,11 +69,7 @@ def footer(name, vectors, analysis):
 
 
 def awake():
-    lines = []
-    for pin, level in (("en_bias", "{vdig}"), ("en_drive", "{vdig}"), ("en_out", "{vdig}"),
-                       ("pd_keep", "0")):
-        lines += [f"v{pin} {pin}_s 0 {level}", f"r{pin} {pin}_s {pin} 50"]
-    return lines
+    return [f".include {ROOT / 'benches' / 'awake.spice'}"]
 
 
 def bias(used):
@@ -216,14 +213,10 @@ def core_deck(header_file, netlist):
 
 # measurements
 
-def pin_power(time, table, pins, carrier, start, stop):
+def pin_power(phasors, pins):
     """Carrier power flowing through the ammeters into the named pins."""
-    total = 0.0
-    for voltage, current in pins:
-        v = fundamental(time, column(table, voltage), carrier, start, stop)
-        i = fundamental(time, column(table, current), carrier, start, stop)
-        total += 0.5 * (v * np.conj(i)).real
-    return total
+    return sum(0.5 * (phasors[voltage] * np.conj(phasors[current])).real
+               for voltage, current in pins)
 
 
 def compression(table, carrier):
@@ -233,14 +226,13 @@ def compression(table, carrier):
     for number in range(len(STAGE_LEVELS)):
         stop = (number + 1) * STAGE_HOLD
         start = stop - STAGE_SPAN
-        pin = pin_power(time, table, (("v(pa_in_p)", "i(vinp)"), ("v(pa_in_n)", "i(vinn)")),
-                        carrier, start, stop)
-        pcol = pin_power(time, table, (("v(pa_p)", "i(vcolp)"), ("v(pa_n)", "i(vcoln)")),
-                          carrier, start, stop)
-        voltage = fundamental(time, column(table, "v(pa_in_p)") - column(table, "v(pa_in_n)"),
-                              carrier, start, stop)
-        current = 0.5 * fundamental(time, column(table, "i(vinp)") - column(table, "i(vinn)"),
-                                    carrier, start, stop)
+        phasors = {name: fundamental(time, column(table, name), carrier, start, stop)
+                   for name in ("v(pa_in_p)", "v(pa_in_n)", "i(vinp)", "i(vinn)",
+                                "v(pa_p)", "v(pa_n)", "i(vcolp)", "i(vcoln)")}
+        pin = pin_power(phasors, (("v(pa_in_p)", "i(vinp)"), ("v(pa_in_n)", "i(vinn)")))
+        pcol = pin_power(phasors, (("v(pa_p)", "i(vcolp)"), ("v(pa_n)", "i(vcoln)")))
+        voltage = phasors["v(pa_in_p)"] - phasors["v(pa_in_n)"]
+        current = 0.5 * (phasors["i(vinp)"] - phasors["i(vinn)"])
         if pin <= 0 or pcol <= 0 or current == 0:
             raise WaveformError(f"stage level {number} takes or gives no carrier power")
         levels.append((pin, pcol, voltage / current))
@@ -426,7 +418,7 @@ def report(figures):
              "skew_ps": (model.delay_bpsk - link.BPSK_LEAD - model.delay_rise) * 1e12,
              "noise_dbm_hz": model.noise_dbm_hz,
              "resistor_noise_ratio": figures["resistor_noise_ratio"],
-             "symbol_errors": sum(a != b for a, b in zip(decided, symbols)),
+             "symbol_errors": demod.errors(decided, symbols),
              "evm_10g_pct": evm_10g, "evm_20g_pct": evm_20g}
     return shown
 
