@@ -367,7 +367,8 @@ commit 6c3cf98, pa_core extracted). The worst is 32.6 dB at fast_cold and 86 GHz
 The constellation shows the link model's PRBS-7 bursts at 10 and 20 Gbaud
 (tt, 84 GHz, from the psat-frequency run) and the ten symbols of the
 transistor burst at tt (make burst, commit 78fa63e), each as the share of the
-held + that the demodulator decides on (make constellation).
+held + that the demodulator decides on (make constellation). Both runs
+simulate pa_core extracted and the other blocks as schematics.
 
 .. image:: constellation.png
    :width: 600
@@ -382,15 +383,15 @@ constellation shows as the points off the axis.
 
 The model's EVM rises with the symbol rate as the OOK rise and its delay
 take a larger part of the symbol (make evm-rate, from the psat-frequency
-run). At tt it stays under 12% up to 17.5 Gbaud and makes its first wrong
+runs at tt and slow_cold, commit df07d72, pa_core extracted). At tt it stays under 12% up to 17.5 Gbaud and makes its first wrong
 symbols at 25 Gbaud; at slow_cold the first wrong symbols come at 17.5
 Gbaud.
 
 .. image:: evm_rate.png
    :width: 600
 
-The supply currents through a wake-up at tt (make wake-currents, commit 6c3cf98)
-follow the enables, and ready rises after every current has settled.
+The supply currents through a wake-up at tt (make wake-currents, commit
+6c3cf98, pa_core extracted, other blocks schematic) follow the enables, and ready rises after every current has settled.
 
 .. image:: wake_currents.png
    :width: 600
