@@ -222,7 +222,11 @@ point with the LO silent, not the noise of the switching circuit. A
 first-order lag fits the edge between 10% and 90%, while the transistors show
 a slower tail after a long off (the settle bench's rise_long_off_ps); the
 model takes its rise after a 250 ps off. The core runs without mismatch, so
-the phase error is the systematic one (the bpsk bench adds mismatch). Each
+the phase error is the systematic one (the bpsk bench adds mismatch). Every
+run of the model bench is shorter than the 5 ns thermal time constant, so
+neither Psat in the agreement row has settled thermally; the psat bench's
+26 ns record (make psat-long, schematic) moved Psat by 0.08 dB at most,
+against the row's 1 dB. Each
 path is timed alone, and the model multiplies them, so the envelope dip of
 a BPSK flip right before an OOK fall is the model's own and not measured.
 
