@@ -225,8 +225,8 @@ model takes its rise after a 250 ps off. The core runs without mismatch, so
 the phase error is the systematic one (the bpsk bench adds mismatch). Every
 run of the model bench is shorter than the 5 ns thermal time constant, so
 neither Psat in the agreement row has settled thermally; the psat bench's
-26 ns record (make psat-long, schematic) moved Psat by 0.08 dB at most,
-against the row's 1 dB. Each
+26 ns record (make psat-long, schematic, commit afe1eb2) moved Psat by up
+to 0.17 dB (slow_cold; fast_cold was not measured), against the row's 1 dB. Each
 path is timed alone, and the model multiplies them, so the envelope dip of
 a BPSK flip right before an OOK fall is the model's own and not measured.
 
