@@ -248,7 +248,9 @@ order of the locked rows, so the four stress runs start after about 16
 minutes and end the bench phase. The model fault reruns the model bench at
 the four corners, two at a time. Shortening the model bench's core run from
 2.75 to 2.05 ns took the faults from 12.8 minutes (CI run of commit b8de444,
-49 minutes in all) to 7.3. The aim is listed in signoff/pending (ci_time).
+49 minutes in all) to 7.3. The next CI run, of commit f1f427d, gave the same figures in 40 minutes
+(32 for the benches, 7.7 for the faults), so the machine's load moves the
+total by about a quarter. The aim is listed in signoff/pending (ci_time).
 
 Psat and DC power after the wake-up has settled
 -----------------------------------------------
