@@ -14,7 +14,7 @@ vlo lo_s 0 dc 0 sin(0 0.6325 84g 40n)
 rlo lo_s lo_in 50
 
 * symbols ++00--+-0+ from 41 ns, 100 ps each, then + held as the reference
-* BPSK 1 selects -Psat and leads OOK by 25 ps, the path skew
+* BPSK 1 selects -Psat and leads OOK by 25 ps
 vbp bpsk_ps 0 pwl(0 0 1n {vdd-0.8} 41.375n {vdd-0.8} 41.383n {vdd} 41.575n {vdd} 41.583n {vdd-0.8}
 + 41.675n {vdd-0.8} 41.683n {vdd} 41.875n {vdd} 41.883n {vdd-0.8})
 rbp bpsk_ps bpsk_p 50

@@ -11,7 +11,7 @@ rlo lo_s lo_in 50
 * OOK starts off from its operating point, the limit of a long off period.
 * It rises at 0.2 ns and stays on 1.5 ns, falls at 1.7 ns, rises again after
 * a short off at 1.9 ns and falls at 2.5 ns. BPSK flips 25 ps ahead of every
-* OOK edge (the path skew), and on its own at 1.4 and 2.2 ns with OOK on.
+* OOK edge, and on its own at 1.4 and 2.2 ns with OOK on.
 vbp bpsk_ps 0 pwl(0 {vdd} 0.175n {vdd} 0.183n {vdd-0.8} 1.4n {vdd-0.8} 1.408n {vdd}
 + 1.675n {vdd} 1.683n {vdd-0.8} 1.875n {vdd-0.8} 1.883n {vdd} 2.2n {vdd} 2.208n {vdd-0.8}
 + 2.475n {vdd-0.8} 2.483n {vdd})

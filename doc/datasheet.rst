@@ -34,7 +34,7 @@ Ports
      - Function
    * - lo_in
      - input
-     - RF, 50 ohm, single-ended
+     - RF, single-ended, driven from 50 ohm, not matched to 50 ohm
      - LO, 81 to 86 GHz, 0 dBm
    * - out_p, out_n
      - output
@@ -95,12 +95,14 @@ Timing
 ------
 
 Both data pairs run at the symbol rate, but BPSK must change 25 ps ahead of
-OOK at the pins. A BPSK flip travels through the modulator, the driver and
-both interstage transformers, while OOK acts on the output stage directly, so
-the lead lines the two up at the output. Every bench launches its data this
-way. A receiver should decide late in each 100 ps symbol, where the
-envelope has settled: the transistor burst decides over 50% to 95% of each
-slot.
+OOK at the pins. With this lead a BPSK flip reaches the output ahead of the
+OOK edge, near the end of the symbol before it (the link model's delays at tt
+are 28.8 ps for a flip and 33.3 ps for an OOK rise, model bench in the CI run
+of commit 3e4919f). Every bench launches its data this way. A receiver times
+each 100 ps slot from the OOK edge at the pins and decides over 50 to 95 ps
+after it, as the transistor burst does. Slots timed from the OOK rise at the
+output take in the next BPSK flip, and the symbol before each flip is then
+decided wrong.
 
 Power-down and wake-up follow the sequencer. pd high clears every enable at
 once, without the clock, and switches the keepers onto the stack nodes. When

@@ -21,7 +21,7 @@ Ports
      - Function
    * - lo_in
      - input
-     - RF, 50 ohm
+     - RF, driven from 50 ohm, not matched to 50 ohm
      - LO, 84 GHz, 0 dBm, single-ended
    * - out_p, out_n
      - output
@@ -60,9 +60,9 @@ Ports
      -
      -
 
-BPSK must lead OOK at the pins by the path skew, 25 ps, because the BPSK flip
-travels through the modulator and the driver while OOK acts on the output
-stage directly. The benches launch their data this way.
+BPSK must lead OOK at the pins by 25 ps. A flip then reaches the output ahead
+of the OOK edge, so the burst slots are timed from the OOK pin edges. The
+benches launch their data this way.
 
 Output stage
 ------------
@@ -99,10 +99,10 @@ LO amplifier, modulator and data receivers
 ------------------------------------------
 
 lo_amp is a single-ended cascode (Nx=5) with shunt-series transformer feedback
-through xfmr_lofb, which sets the 50 ohm input match and keeps the mu-factor
-above 1. Its gain is 5.7 dB rather than the 10 dB of the budget, because more
-gain drove the cascode device past 3.2 V peak at 0 dBm in. The LO pair still
-switches fully.
+through xfmr_lofb, which keeps the mu-factor above 1. lo_in is not matched to
+50 ohm; every figure is for 0 dBm available from a 50 ohm source. Its gain is
+5.7 dB rather than the 10 dB of the budget, because more gain drove the
+cascode device past 3.2 V peak at 0 dBm in. The LO pair still switches fully.
 
 bpsk_mod is a double-balanced Gilbert cell with the LO on the lower pair and
 the quad bases driven straight from the BPSK receiver's resistor loads, so the

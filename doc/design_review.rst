@@ -114,9 +114,9 @@ Second review
      - An OOK edge with a BPSK flip at the same instant at the pins settles
        about 25 ps late, because the flip reaches the output later than the
        OOK step.
-     - BPSK leads OOK by the path skew (25 ps) at the ports. The settle bench
-       flips BPSK at OOK edges of both directions, and the burst bench
-       launches its data the same way.
+     - BPSK leads OOK by 25 ps at the ports. The settle bench flips BPSK
+       at OOK edges of both directions, and the burst bench launches its
+       data the same way.
      - settle bench (row ook_settle); tests/test_benches.py checks that both
        decks launch BPSK ahead of OOK
    * - R2-2
@@ -281,3 +281,9 @@ built circuit, or of a bench that hid one.
      - netgen comparisons of the old and new netlists of every block, run
        once outside CI (pa_core, driver, lo_amp, bpsk_mod, data_buf,
        level_shift; ptat_ref's netlist is byte for byte the old one)
+   * - RV-10
+     - moderate
+     - The datasheet said the 25 ps lead aligns the paths at the output and
+       lo_in is 50 ohm. A flip arrives first, and lo_in is unmatched.
+     - Text corrected
+     - burst bench (slots from OOK pin edges), lo_in not benched

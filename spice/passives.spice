@@ -31,7 +31,7 @@ x1 p1 p2 pct s1 s2 sct xfmr_ct lp=250p ls=60p k=0.7 q=12 f0=84e9
 .ends balun_lo
 
 * lo_amp shunt-series feedback: p1 at the collector, p2 at vcc_lo, s1 at the emitter, s2 at vss
-* the emitter winding sets the 50 ohm real part of the input, and the collector
+* the emitter winding sets the real part of the input, and the collector
 * winding feeds the output voltage back into it; k = 0.4 keeps mu above 1
 .subckt xfmr_lofb p1 p2 pct s1 s2 sct
 x1 p1 p2 pct s1 s2 sct xfmr_ct lp=600p ls=30p k=0.4 q=12 f0=84e9

@@ -20,7 +20,7 @@ T {input DC block, small series reactance at 84 GHz} 150 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 680 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 760 100 0 1 {name=l6 lab=vss}
 T {common emitter near peak fT density} 800 80 0 0 0.2 0.2 {}
-T {emitter winding of xfmr_lofb, outside the block, sets the 50 ohm real input part} 720 350 0 0 0.2 0.2 {}
+T {emitter winding of xfmr_lofb, outside the block, sets the real input part} 720 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 680 -150 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 760 -150 0 1 {name=l16 lab=vss}
 T {cascode, same density as Q1} 800 -170 0 0 0.2 0.2 {}
