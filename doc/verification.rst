@@ -250,7 +250,12 @@ the four corners, two at a time. Shortening the model bench's core run from
 2.75 to 2.05 ns took the faults from 12.8 minutes (CI run of commit b8de444,
 49 minutes in all) to 7.3. The next CI run, of commit f1f427d, gave the same figures in 40 minutes
 (32 for the benches, 7.7 for the faults), so the machine's load moves the
-total by about a quarter. The aim is listed in signoff/pending (ci_time).
+total by about a quarter. The CI run of commit e4fbab0, whose circuits and
+benches were those of f1f427d, took 91 minutes. Every bench ran slower
+(burst 22 to 28 minutes at the other corners, bpsk samples 1.4 to 4.3
+minutes), and the fast_cold burst and the fast_cold stress run at 3.15 V
+reached their 30-minute time-out and gave no value. Those two benches now
+have 60 minutes. The aim is listed in signoff/pending (ci_time).
 
 Psat and DC power after the wake-up has settled
 -----------------------------------------------
