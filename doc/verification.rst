@@ -255,7 +255,11 @@ benches were those of f1f427d, took 91 minutes. Every bench ran slower
 (burst 22 to 28 minutes at the other corners, bpsk samples 1.4 to 4.3
 minutes), and the fast_cold burst and the fast_cold stress run at 3.15 V
 reached their 30-minute time-out and gave no value. Those two benches now
-have 60 minutes. The aim is listed in signoff/pending (ci_time).
+have 60 minutes. In the next run, of commit 48b79b5, they took 41 minutes
+each, settle took 14 of its 20 minutes at fast_cold, and pa_core's
+pa_drive at fast_cold reached its 30 minutes (28 at slow_cold), so pa_drive
+now has 60 minutes and settle 40. That run took 112 minutes. The aim is
+listed in signoff/pending (ci_time).
 
 Psat and DC power after the wake-up has settled
 -----------------------------------------------
